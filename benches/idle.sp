@@ -1,0 +1,38 @@
+waspfourthrow idle bench: static supply current with the clock stopped
+.include ../cells/waspfourthrow.spice
+.include ../cells/sp4t_lmatch.spice
+
+xdut rfc rf1 rf2 rf3 rf4 sel0 sel1 en clk vdd 0 waspfourthrow
+
+* supplies, clock and control edges, from benches/idle.seq
+.include ../build/benches/idle.inc
+
+xbuffer_clock clk clock_source vbench 0 sg13g2_buf_2
+xbuffer_enable en enable_source vbench 0 sg13g2_buf_1
+xbuffer_select0 sel0 select0_source vbench 0 sg13g2_buf_1
+xbuffer_select1 sel1 select1_source vbench 0 sg13g2_buf_1
+
+* 50 ohm ports, no signal
+rsource rfc 0 50
+rload1 rf1 0 50
+rload2 rf2 0 50
+rload3 rf3 0 50
+rload4 rf4 0 50
+
+.save i(vdd) v(xdut.xcore.xarm3.gate_ser)
+
+* Clock stops after cycle 12 (50 ns) and enable falls at 122 ns, so each window starts
+* tens of ns after the last edge.
+.control
+set num_threads=1
+tran 10p 200n
+meas tran enabled_a avg i(vdd) from=100n to=120n
+meas tran disabled_a avg i(vdd) from=180n to=200n
+meas tran gate_enabled find v(xdut.xcore.xarm3.gate_ser) at=120n
+meas tran gate_disabled find v(xdut.xcore.xarm3.gate_ser) at=200n
+let supply_enabled_ua = -enabled_a * 1e6
+let supply_disabled_ua = -disabled_a * 1e6
+echo "supply_enabled_ua = $&supply_enabled_ua"
+echo "supply_disabled_ua = $&supply_disabled_ua"
+.endc
+.end

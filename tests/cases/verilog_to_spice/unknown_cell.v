@@ -1,0 +1,10 @@
+module unknown_cell(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sg13g2_frobnicate_1 _0_ (
+    .A(a),
+    .Y(y)
+  );
+endmodule
