@@ -51,7 +51,7 @@ signoff: netlists
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
 	done
 
-test: tcltest signoff
+test: tcltest sequencer-sim signoff
 
 iip3: netlists
 	$(SIGNOFF) sim signoff/waspfourthrow.toml iip3 --corner tt
