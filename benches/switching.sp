@@ -30,7 +30,7 @@ rload4 rf4 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2.5p 148.1n 0 2.5p
+tran 2.5p 152.1n 0 2.5p
 wrdata switching.dat v(rf1) v(rf2) v(rf3) v(rf4)
 + v(xdut.xcore.xarm1.gate_ser) v(xdut.xcore.xarm2.gate_ser)
 + v(xdut.xcore.xarm3.gate_ser) v(xdut.xcore.xarm4.gate_ser)

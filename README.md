@@ -99,4 +99,4 @@ whole `signoff run` (one ngspice thread a run). The whole run took 27 minutes.
 | function | 6 min | tt |
 | idle | 2.5 min | tt |
 
-The switching sequence has since been cut from 43 to 37 clock cycles.
+The switching sequence has since been cut from 43 to 38 clock cycles.
