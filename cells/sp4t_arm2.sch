@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -430 2 0 {name=l_Mser_d lab=com}
 C {lab_pin.sym} -20 -400 0 0 {name=l_Mser_g lab=gate_ser}
 C {lab_pin.sym} 20 -370 2 0 {name=l_Mser_s lab=x}
 C {lab_pin.sym} 20 -400 2 0 {name=l_Mser_b lab=vss}
-T {series: Ron near 16 ohm at ss_hot, 8 fingers of 8.75 um} 60 -430 0 0 0.2 0.2 {}
+T {series: sets the 1.4 dB loss at ss_hot, 8 fingers of 8.75 um} 60 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mshi l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 2 0 {name=l_Mshi_d lab=x}
 C {lab_pin.sym} -20 -200 0 0 {name=l_Mshi_g lab=gate_shi}
