@@ -47,8 +47,10 @@ tcltest:
 signoff: netlists
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config | tee $$log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
 test: tcltest sequencer-sim signoff
