@@ -21,8 +21,8 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), from the whole `signoff run signoff/waspfourthrow.toml` of the first transistor-level cut,
-worst over the five corners unless the corner says otherwise. Nothing is extracted yet, so no figure
+loads), from the `signoff run signoff/waspfourthrow.toml` that `.ci/run` made on a clean clone of
+commit ee0426e, worst over the five corners unless the corner says otherwise. Nothing is extracted yet, so no figure
 here is from a layout. Extraction will carry capacitance but no substrate coupling, so extracted
 isolation figures will flatter the silicon.
 
@@ -86,17 +86,18 @@ from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed i
 
 ## Bench run times
 
-Wall time of one run of each bench, with eight runs in parallel on eight cores, from the first
-whole `signoff run` (one ngspice thread a run). The whole run took 27 minutes.
+Wall time of one run of each bench in that CI run, with up to eight runs in parallel on eight cores
+and one ngspice thread a run. The sign-off part took 25 minutes and the whole of `.ci/run` about 27.
 
 | bench | one run | runs in CI |
 |---|---|---|
 | sparam | 1 s | 5 corners, and 5 more for the planted fault |
-| p1db_schematic | 33 s | 5 corners |
-| p1db | 31 s | tt |
-| iip3 | 6 s | 5 corners |
-| switching | 13 to 14 min, 21 min at ss_cold | 5 corners and 5 mismatch samples |
+| p1db_schematic | 32 to 37 s | 5 corners |
+| p1db | 32 s | tt |
+| iip3 | 6 to 8 s | 5 corners |
+| switching | 12 to 13 min, 21 min at ss_cold | 5 corners and 5 mismatch samples |
 | function | 6 min | tt |
-| idle | 2.5 min | tt |
+| idle | 3 min | tt |
 
-The switching sequence has since been cut from 43 to 38 clock cycles.
+The switching runs set the total. On a machine with two cores the same run would take roughly
+three times as long.
