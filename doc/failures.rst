@@ -42,3 +42,10 @@ Switching bench CPU time
   ``reltol`` with Gear integration, about 35% faster on a 20 ns trial of the same deck, and
   segments of seven clock cycles. Run: ``switching``, and the 20 ns trial in a scratch
   folder.
+
+Verdict check too strict
+  Symptom: ``.ci/run`` on a clean clone failed after ``signoff run`` ended in
+  ``SIGNOFF OPEN``. Cause: the Makefile looked for the verdict alone on the last line,
+  which also carries the run's summary, and it read the exit status of ``tee``, not of
+  ``signoff``. Fix: the check takes the verdict word followed by its summary and reads
+  ``signoff``'s own exit status. Run: ``.ci/run`` on a clean clone of main.
