@@ -11,19 +11,19 @@ C {ipin.sym} -440 -500 0 0 {name=p_g_ser lab=g_ser}
 C {ipin.sym} -440 -470 0 0 {name=p_g_shi lab=g_shi}
 C {ipin.sym} -440 -440 0 0 {name=p_g_sho lab=g_sho}
 C {iopin.sym} -440 -410 0 0 {name=p_vss lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Mser l=0.13u w=70u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -400 0 0 {name=Mser l=0.13u w=70u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 20 -430 2 0 {name=l_Mser_d lab=com}
 C {lab_pin.sym} -20 -400 0 0 {name=l_Mser_g lab=gate_ser}
-C {lab_pin.sym} 20 -370 2 0 {name=l_Mser_s lab=x}
+C {lab_pin.sym} 20 -370 2 0 {name=l_Mser_s lab=rf}
 C {lab_pin.sym} 20 -400 2 0 {name=l_Mser_b lab=vss}
-T {series: sets the 1.4 dB loss at ss_hot, 8 fingers of 8.75 um} 60 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mshi l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 2 0 {name=l_Mshi_d lab=x}
+T {series: about 2 dB of loss at ss_hot on the RF card, 8 fingers of 8.75 um} 60 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -200 0 0 {name=Mshi l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {lab_pin.sym} 20 -230 2 0 {name=l_Mshi_d lab=rf}
 C {lab_pin.sym} -20 -200 0 0 {name=l_Mshi_g lab=gate_shi}
 C {lab_pin.sym} 20 -170 2 0 {name=l_Mshi_s lab=vss}
 C {lab_pin.sym} 20 -200 2 0 {name=l_Mshi_b lab=vss}
-T {inner shunt: shorts the series off coupling at x} 60 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Msho l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inner shunt: shorts the series off coupling at its source} 60 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=Msho l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l_Msho_d lab=rf}
 C {lab_pin.sym} -20 0 0 0 {name=l_Msho_g lab=gate_sho}
 C {lab_pin.sym} 20 30 2 0 {name=l_Msho_s lab=vss}
@@ -45,15 +45,3 @@ C {sg13g2_pr/rhigh.sym} 400 -200 0 0 {name=Rbias w=0.5e-6 l=6.4u model=rhigh bod
 C {lab_pin.sym} 400 -230 0 0 {name=l_Rbias_p lab=rf}
 C {lab_pin.sym} 400 -170 0 0 {name=l_Rbias_m lab=vss}
 T {20 kOhm holds rf at 0 V DC} 440 -210 0 0 0.2 0.2 {}
-C {capa.sym} 400 -400 0 0 {name=Cline_x value=3.2f m=1}
-C {lab_pin.sym} 400 -430 0 0 {name=l_Cline_x_p lab=x}
-C {lab_pin.sym} 400 -370 0 0 {name=l_Cline_x_m lab=vss}
-T {estimated wire load, half the arm line} 440 -410 0 0 0.2 0.2 {}
-C {res.sym} 700 -400 0 0 {name=Rline value=0.16 m=1}
-C {lab_pin.sym} 700 -430 0 0 {name=l_Rline_p lab=x}
-C {lab_pin.sym} 700 -370 0 0 {name=l_Rline_m lab=rf}
-T {estimated wire load, 80 um of top metal} 740 -410 0 0 0.2 0.2 {}
-C {capa.sym} 400 0 0 0 {name=Cline_rf value=3.2f m=1}
-C {lab_pin.sym} 400 -30 0 0 {name=l_Cline_rf_p lab=rf}
-C {lab_pin.sym} 400 30 0 0 {name=l_Cline_rf_m lab=vss}
-T {estimated wire load, half the arm line} 440 -10 0 0 0.2 0.2 {}

@@ -11,6 +11,4 @@ xarm4 com rf4 g_ser4 g_shi4 g_sho4 vss sp4t_arm4
 * common node bias, 20 kOhm
 xrcom com vss vss rhigh w=0.5e-6 l=6.4u b=0 m=1
 
-* estimated wire load of the star
-ccom com vss 15f
 .ends
