@@ -4,22 +4,27 @@ waspfourthrow sparam bench: S-parameters of the matching inductor, core and gate
 * switch under test, drivers on the kit transistors
 xmatch rfc com sp4t_lmatch
 xcore com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4
-+ g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4 0 sp4t_core
++ g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4 chip_ground sp4t_core
 xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
 + g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4
-+ vdd 0 sp4t_driver
-vdd vdd 0 {vdd}
++ vdd chip_ground sp4t_driver
+vdd vdd chip_ground {vdd}
+
+* Ground shared by the chip and the five ports. It is a short here, and make ground sweeps it
+* to show what a package or pad ground costs in isolation.
+.param ground_inductance=0
+lground chip_ground 0 {ground_inductance}
 
 * driver inputs: on<i> = 1 selects throw i, set in the control section
 .param on1=0 on2=0 on3=0 on4=0
-vser1 ser_b1 0 {vdd*(1-on1)}
-vser2 ser_b2 0 {vdd*(1-on2)}
-vser3 ser_b3 0 {vdd*(1-on3)}
-vser4 ser_b4 0 {vdd*(1-on4)}
-vshu1 shu_b1 0 {vdd*on1}
-vshu2 shu_b2 0 {vdd*on2}
-vshu3 shu_b3 0 {vdd*on3}
-vshu4 shu_b4 0 {vdd*on4}
+vser1 ser_b1 chip_ground {vdd*(1-on1)}
+vser2 ser_b2 chip_ground {vdd*(1-on2)}
+vser3 ser_b3 chip_ground {vdd*(1-on3)}
+vser4 ser_b4 chip_ground {vdd*(1-on4)}
+vshu1 shu_b1 chip_ground {vdd*on1}
+vshu2 shu_b2 chip_ground {vdd*on2}
+vshu3 shu_b3 chip_ground {vdd*on3}
+vshu4 shu_b4 chip_ground {vdd*on4}
 
 * 50 ohm ports: 1 is the common port, 2 to 5 are rf1 to rf4
 vp1 rfc 0 dc 0 ac 1 portnum 1 z0 50
