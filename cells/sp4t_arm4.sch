@@ -4,44 +4,52 @@ K {}
 V {}
 S {}
 E {}
-T {Arm 4 of the SP4T core, com to rf4} -440 -640 0 0 0.4 0.4 {}
-C {iopin.sym} -440 -560 0 0 {name=p_com lab=com}
-C {iopin.sym} -440 -530 0 0 {name=p_rf lab=rf}
-C {ipin.sym} -440 -500 0 0 {name=p_g_ser lab=g_ser}
-C {ipin.sym} -440 -470 0 0 {name=p_g_shi lab=g_shi}
-C {ipin.sym} -440 -440 0 0 {name=p_g_sho lab=g_sho}
-C {iopin.sym} -440 -410 0 0 {name=p_vss lab=vss}
+N -200 -480 20 -480 {lab=com}
+N 20 -480 20 -430 {lab=com}
+N -200 -400 -110 -400 {lab=g_ser}
+N -50 -400 -20 -400 {lab=gate_ser}
+N 20 -370 20 -300 {lab=rf}
+N 20 -300 140 -300 {lab=rf}
+N 140 -300 240 -300 {lab=rf}
+N 240 -300 340 -300 {lab=rf}
+N 340 -300 600 -300 {lab=rf}
+N 140 -300 140 -270 {lab=rf}
+N 240 -300 240 -270 {lab=rf}
+N 340 -300 340 -270 {lab=rf}
+N -200 -240 10 -240 {lab=g_shi}
+N 70 -240 100 -240 {lab=gate_shi}
+N 380 -240 410 -240 {lab=gate_sho}
+N 470 -240 540 -240 {lab=g_sho}
+N 140 -210 140 -160 {lab=vss}
+N 240 -210 240 -160 {lab=vss}
+N 340 -210 340 -160 {lab=vss}
+N -200 -160 140 -160 {lab=vss}
+N 140 -160 240 -160 {lab=vss}
+N 240 -160 340 -160 {lab=vss}
+T {Arm 4 of the SP4T core, com to rf4} -200 -580 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -480 2 0 {name=p_com lab=com}
+C {ipin.sym} -200 -400 0 0 {name=p_g_ser lab=g_ser}
+C {ipin.sym} -200 -240 0 0 {name=p_g_shi lab=g_shi}
+C {iopin.sym} -200 -160 2 0 {name=p_vss lab=vss}
+C {iopin.sym} 600 -300 0 0 {name=p_rf lab=rf}
+C {ipin.sym} 540 -240 2 0 {name=p_g_sho lab=g_sho}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -400 0 0 {name=Mser l=0.13u w=70u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 20 -430 2 0 {name=l_Mser_d lab=com}
-C {lab_pin.sym} -20 -400 0 0 {name=l_Mser_g lab=gate_ser}
-C {lab_pin.sym} 20 -370 2 0 {name=l_Mser_s lab=rf}
 C {lab_pin.sym} 20 -400 2 0 {name=l_Mser_b lab=vss}
-T {series: about 2 dB of loss at ss_hot on the RF card, 8 fingers of 8.75 um} 60 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -200 0 0 {name=Mshi l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 20 -230 2 0 {name=l_Mshi_d lab=rf}
-C {lab_pin.sym} -20 -200 0 0 {name=l_Mshi_g lab=gate_shi}
-C {lab_pin.sym} 20 -170 2 0 {name=l_Mshi_s lab=vss}
-C {lab_pin.sym} 20 -200 2 0 {name=l_Mshi_b lab=vss}
-T {inner shunt: shorts the series off coupling at its source} 60 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=Msho l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
-C {lab_pin.sym} 20 -30 2 0 {name=l_Msho_d lab=rf}
-C {lab_pin.sym} -20 0 0 0 {name=l_Msho_g lab=gate_sho}
-C {lab_pin.sym} 20 30 2 0 {name=l_Msho_s lab=vss}
-C {lab_pin.sym} 20 0 2 0 {name=l_Msho_b lab=vss}
-T {output shunt: sized for the 150 um line of this throw} 60 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=Rser w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -430 0 0 {name=l_Rser_p lab=g_ser}
-C {lab_pin.sym} -300 -370 0 0 {name=l_Rser_m lab=gate_ser}
-T {7 kOhm at typical: the gate floats at RF} -260 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -300 -200 0 0 {name=Rshi w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -230 0 0 {name=l_Rshi_p lab=g_shi}
-C {lab_pin.sym} -300 -170 0 0 {name=l_Rshi_m lab=gate_shi}
-T {7 kOhm, as the series gate} -260 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -300 0 0 0 {name=Rsho w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -30 0 0 {name=l_Rsho_p lab=g_sho}
-C {lab_pin.sym} -300 30 0 0 {name=l_Rsho_m lab=gate_sho}
-T {7 kOhm, as the series gate} -260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -200 0 0 {name=Rbias w=0.5e-6 l=6.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -230 0 0 {name=l_Rbias_p lab=rf}
-C {lab_pin.sym} 400 -170 0 0 {name=l_Rbias_m lab=vss}
-T {20 kOhm holds rf at 0 V DC} 440 -210 0 0 0.2 0.2 {}
+T {8 fingers of 8.75 um, about 2 dB of loss at ss_hot} 60 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 120 -240 0 0 {name=Mshi l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {lab_pin.sym} 140 -240 2 0 {name=l_Mshi_b lab=vss}
+T {shorts the series off coupling} 100 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 360 -240 0 1 {name=Msho l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {lab_pin.sym} 340 -240 0 0 {name=l_Msho_b lab=vss}
+T {sized for the 150 um line of this throw} 300 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -80 -400 3 0 {name=Rser w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {7 kOhm, so the gate floats at RF} -180 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 40 -240 3 0 {name=Rshi w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {7 kOhm, as the series gate} -180 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 440 -240 1 0 {name=Rsho w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {7 kOhm, as the series gate} 400 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 240 -240 0 0 {name=Rbias w=0.5e-6 l=6.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {20 kOhm holds rf at 0 V DC} 250 -290 0 0 0.2 0.2 {}
+C {lab_wire.sym} -20 -400 0 0 {name=l_gate_ser lab=gate_ser}
+C {lab_wire.sym} 100 -240 0 0 {name=l_gate_shi lab=gate_shi}
+C {lab_wire.sym} 380 -240 0 0 {name=l_gate_sho lab=gate_sho}
