@@ -14,7 +14,7 @@ STIMULI = $(SEQUENCES:benches/%.seq=build/benches/%.inc) $(SEQUENCES:benches/%.s
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES = sparam p1db_schematic p1db idle switching function
 
-.PHONY: all netlists typical test tcltest signoff iip3 ground crossings clean
+.PHONY: all netlists typical test tcltest signoff iip3 ground crossings currents clean
 
 all: netlists typical
 
@@ -58,7 +58,7 @@ test: tcltest sequencer-sim signoff
 iip3: netlists
 	$(SIGNOFF) sim signoff/waspfourthrow.toml iip3 --corner tt
 
-# Studies outside CI, recorded by hand in the README and doc/crossings.rst
+# Studies outside CI, recorded in the README, doc/crossings.rst and the design review
 JOBS ?= 4
 GROUND_INDUCTANCES = 0,10p,25p,50p,100p
 CROSSING_CORNERS = ff_low_hot,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold
@@ -69,8 +69,12 @@ ground: netlists
 	  --at ground_inductance=$(GROUND_INDUCTANCES) --out build/ground | tee build/ground.log
 
 crossings: netlists
-	$(SIGNOFF) sim crossings/waspfourthrow.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	$(SIGNOFF) sim studies/waspfourthrow.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
+
+currents: netlists
+	$(SIGNOFF) sim studies/waspfourthrow.toml p1db_currents --corner tt,ff_hot \
+	  --out build/currents | tee build/currents.log
 
 clean:
 	rm -rf build
