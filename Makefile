@@ -22,6 +22,7 @@ netlists: $(NETLISTS) $(STIMULI)
 
 include mk/xschem.mk
 include mk/sequencer.mk
+include mk/layout_rules.mk
 
 # The core netlist carries its arms, so that the block that is drawn is one file.
 build/spice/sp4t_core.spice: cells/sp4t_core.spice $(ARMS:%=build/spice/%.spice)
@@ -53,7 +54,7 @@ signoff: netlists
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
-test: tcltest sequencer-sim signoff
+test: tcltest sequencer-sim layout-rules signoff
 
 iip3: netlists
 	$(SIGNOFF) sim signoff/waspfourthrow.toml iip3 --corner tt
