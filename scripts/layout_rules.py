@@ -5,8 +5,8 @@ import math
 import os
 import sys
 
-# Layers of the kit's layer properties (libs.tech/klayout/tech/sg13g2.lyp), with the
-# same numbers as the layer definitions of its DRC deck
+# Layer numbers of the kit's KLayout layer properties, the same as in the layer
+# definitions of its KLayout DRC deck
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -23,7 +23,7 @@ METAL = {
     "TM2": (134, 0),
 }
 
-# Rule values of the kit's sg13g2_tech_default.json: name, layer, space, width, run.
+# Default rule values of the kit's KLayout DRC deck: name, layer, space, width, run.
 # The space must be at least the rule where a line is wider than the width and runs
 # parallel to its neighbour for more than the run.
 WIDE_LINE_RULES = [
@@ -92,8 +92,8 @@ def location(layout, box):
 
 # LU.b
 
-# Derivations of the kit's DRC deck (ihp-sg13g2.drc, general derivations, and the
-# latch-up table). N+ is every Activ that is neither pSD nor nSD.block, since SG13G2
+# Derivations of the kit's KLayout DRC deck (its general derivations and table 7.2,
+# Latch-up). N+ is every Activ that is neither pSD nor nSD.block, since SG13G2
 # dopes Activ n-type by default. A tie is Activ under pSD. Both count only in PWell,
 # which is everything in the cell's extent outside NWell and PWell.block, less a 1 nm
 # seam at the edge of DigiSub. The deck flags whole N+ polygons that no grown tie
@@ -119,10 +119,32 @@ def disk(radius):
     return db.Polygon(points)
 
 
+# KLayout's minkowski_sum takes minutes on guard rings, so we grow each tie ourselves
+# from the tie, a band along each edge and a disk on each vertex. Every piece lies
+# within the radius of the tie, because the band's offset is truncated toward the
+# edge. Each tie is merged on its own first to keep the final merge shallow.
+def grown(ties, radius):
+    circle = disk(radius)
+    result = db.Region()
+    for polygon in ties.each():
+        pieces = db.Region(polygon)
+        for edge in polygon.each_edge():
+            length = math.hypot(edge.dx(), edge.dy())
+            x = int(-edge.dy() * radius / length)
+            y = int(edge.dx() * radius / length)
+            start, end = edge.p1, edge.p2
+            pieces.insert(db.Polygon([
+                db.Point(start.x + x, start.y + y), db.Point(end.x + x, end.y + y),
+                db.Point(end.x - x, end.y - y), db.Point(start.x - x, start.y - y)]))
+            pieces.insert(circle.moved(start.x, start.y))
+        result.insert(pieces.merged())
+    return result
+
+
 def uncovered(nplus, ties, radius):
     if radius <= 0:
         return nplus - ties
-    return nplus - ties.minkowski_sum(disk(radius))
+    return nplus - grown(ties, radius)
 
 
 def latchup_distance(layout, nplus, ties):
@@ -136,8 +158,7 @@ def latchup_distance(layout, nplus, ties):
     rest = uncovered(nplus, ties, low)
     if rest.is_empty():
         return 0, None
-    # Bracket by doubling from 1 um before bisecting, because a tie grown across the
-    # whole cell makes the boolean slow.
+    # bracket by doubling from 1 um, then bisect
     span = nplus.bbox() + ties.bbox()
     reach = int(math.ceil(math.hypot(span.width(), span.height()) / math.cos(math.pi / CIRCLE_POINTS))) + 2
     high = min(units(layout, 1.0), reach)
@@ -163,13 +184,13 @@ def latchup_distance(layout, nplus, ties):
 
 # Wide-line spacing
 
-# Width and run as the kit's metal tables define them (M1.e, M1.f, Mn.e, Mn.f,
-# TM2.bR). The wide part of a layer is what survives shrinking by half the width and
+# Width and run as the deck's tables 5.16 Metal1, 5.17 Metaln and 5.25 TopMetal2
+# define them (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). The wide part of a layer is what survives shrinking by half the width and
 # growing back, so a line of exactly the width is not wide. The run is the projection
 # of one edge onto the other and must reach the run plus 1 nm. TopMetal2 under IND is
-# left out of the wide part, as in TM2.bR. The deck measures with the Euclidian metric,
-# and we use the projection metric, which gives the same space between parallel edges
-# and measures only where the two edges overlap.
+# left out of the wide part, as in TM2.bR. The deck measures with the Euclidean metric.
+# We use the projection metric, which gives the same space between parallel edges and
+# measures only where the two edges overlap.
 def wide_line_pairs(layout, top, layer_key, width_um, run_um, search_um):
     metal = region(layout, top, METAL[layer_key])
     lines = metal - region(layout, top, IND) if layer_key == "TM2" else metal
