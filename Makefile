@@ -54,7 +54,7 @@ signoff: netlists
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
-test: tcltest sequencer-sim layout-rules signoff
+test: tcltest sequencer-sim signoff layout-rules
 
 iip3: netlists
 	$(SIGNOFF) sim signoff/waspfourthrow.toml iip3 --corner tt
