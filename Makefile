@@ -22,6 +22,7 @@ netlists: $(NETLISTS) $(STIMULI)
 
 include mk/xschem.mk
 include mk/sequencer.mk
+include mk/layout.mk
 
 # The core netlist carries its arms, so that the block that is drawn is one file.
 build/spice/sp4t_core.spice: cells/sp4t_core.spice $(ARMS:%=build/spice/%.spice)
@@ -44,7 +45,7 @@ typical: netlists
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
