@@ -71,8 +71,13 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Device cells
+# Via1 covers only the drain half of each drain strip and the source half of each
+# source strip: with full strips the metal2 beside metal1 doubled the drain to source
+# wiring capacitance (2.5 against 1.4 fF a finger), which an off series device adds
+# to its coupling and an off arm to the common node.
 proc nmos_cell {width} {
-    return [magic::gencell_makecell sg13g2::sg13_lv_rfnmos w $width l 0.13 nf 8 m 1]
+    return [magic::gencell_makecell sg13g2::sg13_lv_rfnmos w $width l 0.13 nf 8 m 1 \
+        viadrn -45 viasrc +45]
 }
 
 proc rhigh_cell {length} {
@@ -130,7 +135,7 @@ proc resistor {kind x y} {
 # sources below, gate brought out east on metal2. Returns the bus and gate heights.
 proc device {kind width y} {
     place $::cell($kind) 0 $y
-    set strip [expr {$width / 2.0 - 0.135}]
+    set strip [expr {$width / 2.0 - 0.235}]
     set ring [expr {$width / 2.0 + 0.74}]
     set top_bus [expr {$y + $ring + $::bus_gap}]
     set bottom_bus [expr {$y - $ring - $::bus_gap}]
