@@ -70,7 +70,6 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Device cells
 # Via1 covers only the drain half of each drain strip and the source half of each
 # source strip: with full strips the metal2 beside metal1 doubled the drain to source
 # wiring capacitance (2.5 against 1.4 fF a finger), which an off series device adds
@@ -84,6 +83,7 @@ proc rhigh_cell {length} {
     return [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length bar 0 guard 0]
 }
 
+# device cells
 set cell(ser) [nmos_cell 8.75]
 set cell(shunt72) [nmos_cell 9]
 set cell(shunt80) [nmos_cell 10]
@@ -234,14 +234,16 @@ proc arm {output_width} {
 
 # Star: arm 1 west, arms 2 and 3 south, arm 4 east, common port north
 set node {-15.25 0 15.25 16}
+set side_arm_y 12.0
+set south_arm_x 11.25
 set top_edge 32.0
+set com_bias_y 24.5
 set keepout [expr {$line_half + $gap}]
-set arms {
-    1 -15.25 12 90v 10
-    2 -11.25 0  h   9
-    3  11.25 0  0   9
-    4  15.25 12 270 10
-}
+set arms [list \
+    1 [lindex $node 0] $side_arm_y 90v 10 \
+    2 -$south_arm_x 0 h 9 \
+    3 $south_arm_x 0 0 9 \
+    4 [lindex $node 2] $side_arm_y 270 10]
 foreach {index x y orientation output_width} $arms {
     array set h [arm_heights $output_width]
     set arm_end($index) $h(end)
@@ -264,8 +266,8 @@ foreach {index x y orientation output_width} $arms {
 # The plane keeps to bands along the arms: a wider piece would need slits (Slt.c).
 frame 0 0 0
 set band [expr {$keepout + $plane_band}]
-set corner_x [expr {[lindex $arms 6] - $band}]
-set corner_y [expr {[lindex $arms 2] - $band}]
+set corner_x [expr {-$south_arm_x - $band}]
+set corner_y [expr {$side_arm_y - $band}]
 clear m7 $west_edge $south_edge $corner_x $corner_y
 clear m7 [expr {-$corner_x}] $south_edge $east_edge $corner_y
 
@@ -282,13 +284,13 @@ foreach {index x y orientation output_width} $arms {
 
 # common node bias resistor under the feed, with ground stacks on both sides and a bridge
 frame 0 0 0
-lassign [resistor bias_res 0 24.5] upper lower
+lassign [resistor bias_res 0 $com_bias_y] upper lower
 rect m2 -0.18 [expr {$ny2 + 0.6}] 0.18 $lower
 stack -1.2 [expr {$ny2 + 0.6}] 1.2 [expr {$ny2 + 3.0}] 2 7
 rect m2 -11.0 [expr {$upper - 0.185}] 0.18 [expr {$upper + 0.185}]
-rect m1 -11.0 [expr {24.5 - 0.15}] -1.2 [expr {24.5 + 0.15}]
-stack -13.0 23.5 -10.0 [expr {$top_edge - 0.5}] 1 7
-stack 10.0 23.5 13.0 [expr {$top_edge - 0.5}] 1 7
+rect m1 -11.0 [expr {$com_bias_y - 0.15}] -1.2 [expr {$com_bias_y + 0.15}]
+stack -13.0 [expr {$com_bias_y - 1.0}] -10.0 [expr {$top_edge - 0.5}] 1 7
+stack 10.0 [expr {$com_bias_y - 1.0}] 13.0 [expr {$top_edge - 0.5}] 1 7
 stack -13.0 29.8 13.0 [expr {$top_edge - 0.5}] 3 5
 
 # pins
