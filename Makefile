@@ -22,6 +22,7 @@ netlists: $(NETLISTS) $(STIMULI)
 
 include mk/xschem.mk
 include mk/sequencer.mk
+include mk/layout.mk
 include mk/layout_rules.mk
 
 # The core netlist carries its arms, so that the block that is drawn is one file.
@@ -45,7 +46,7 @@ typical: netlists
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
