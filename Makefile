@@ -5,6 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 ARMS = sp4t_arm1 sp4t_arm2 sp4t_arm3 sp4t_arm4
 NETLISTS = $(ARMS:%=build/spice/%.spice) build/spice/sp4t_core.spice \

@@ -2,7 +2,6 @@
 # leaves off rhigh are added
 
 MAGIC ?= magic
-PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS = build/gds/sp4t_core.gds
 

@@ -1,6 +1,5 @@
 # Our own measurement of LU.b and the wide-line spaces on the drawn core
 
-export PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_RULES_GDS ?= build/gds/sp4t_core.gds
 LAYOUT_RULES_TOP ?= sp4t_core
 
