@@ -24,6 +24,7 @@ netlists: $(NETLISTS) $(STIMULI)
 include mk/xschem.mk
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/extraction.mk
 include mk/layout_rules.mk
 
 # The core netlist carries its arms, so that the block that is drawn is one file.
@@ -47,7 +48,7 @@ typical: netlists
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
