@@ -164,6 +164,9 @@ proc ::merge_fingers::device {text number} {
     # group key
     set others {}
     foreach key [lsort [dict keys $parameters]] {
+        if {$key eq "m"} {
+            continue
+        }
         if {$key in $geometry} {
             if {$key ni {w ng}} {
                 lappend others $key

@@ -173,6 +173,15 @@ X2 a g b vss sg13_lv_pmos w=1u l=0.13u
     llength [instances [merged_text kinds $text]]
 } -result 2
 
+test merge-apart-7 {m=1 given on one finger only still merges} -body {
+    set text {.subckt once a b g vss
+X1 a g b vss sg13_lv_nmos w=1u l=0.13u m=1
+X2 a g b vss sg13_lv_nmos w=1u l=0.13u
+.ends
+}
+    lindex [instances [merged_text once $text]] 0
+} -result {X1 a g b vss sg13_lv_nmos w=2u ng=2 l=0.13u m=1}
+
 # Lines passed through
 
 test merge-pass-1 {resistors, capacitors, comments and Rfloat lines are written unchanged and in order} -body {
