@@ -8,8 +8,10 @@ extracted: $(CORE_EXTRACTED)
 
 # Magic writes each finger as a device of its own, and the kit's RF card then applies its
 # one- and two-finger corrections to every finger, so we merge them into the schematic's ng=8.
+# The sign-off configurations name the merged netlist as the extraction, and signoff then
+# returns that file, so Magic's own netlist comes from a configuration without that key.
 # The logs go to a folder of their own because signoff empties its --out folder.
-$(CORE_EXTRACTED): $(CORE_GDS) build/spice/sp4t_core.spice signoff/sp4t_core.toml scripts/merge_fingers.tcl
-	@rm -f $@
-	$(SIGNOFF) extract signoff/sp4t_core.toml sp4t_core --out build/extracted/logs
-	$(TCLSH) scripts/merge_fingers.tcl build/extracted/sp4t_core.spice $@
+$(CORE_EXTRACTED): $(CORE_GDS) build/spice/sp4t_core.spice layout/magic_extraction.toml scripts/merge_fingers.tcl
+	@rm -f $@ build/extracted/magic/sp4t_core.spice
+	$(SIGNOFF) extract layout/magic_extraction.toml sp4t_core --to build/extracted/magic --out build/extracted/logs
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/magic/sp4t_core.spice $@
