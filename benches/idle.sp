@@ -2,11 +2,15 @@ waspfourthrow idle bench: static supply current with the clock stopped
 .include ../cells/waspfourthrow.spice
 .include ../cells/sp4t_lmatch.spice
 
+* whole circuit at transistor level
 xdut rfc rf1 rf2 rf3 rf4 sel0 sel1 en clk vdd 0 waspfourthrow
 
-* supplies, clock and control edges, from benches/idle.seq
+* supplies, controls and stop time
 .include ../build/benches/idle.inc
 
+* control buffers
+* The kit's buffers give the controls real edges. They run from their own supply vbench, so
+* that vdd carries the current of the switch alone.
 xbuffer_clock clk clock_source vbench 0 sg13g2_buf_2
 xbuffer_enable en enable_source vbench 0 sg13g2_buf_1
 xbuffer_select0 sel0 select0_source vbench 0 sg13g2_buf_1
@@ -19,13 +23,18 @@ rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
 
-.save i(vdd) v(xdut.xcore.xarm3.gate_ser)
+* solver as in switching and function
+.option klu
 
 * Clock stops after cycle 12 (50 ns) and enable falls at 122 ns, so each window starts
 * tens of ns after the last edge.
 .control
 set num_threads=1
-tran 10p 200n
+save i(vdd) v(xdut.xcore.xarm3.gate_ser)
+
+* With no carrier the step may grow to 100 ps between edges. At 500 ps the current with
+* enable low read 3% below that of a 10 ps run.
+tran 10p $&stop_time 0 100p
 meas tran enabled_a avg i(vdd) from=100n to=120n
 meas tran disabled_a avg i(vdd) from=180n to=200n
 meas tran gate_enabled find v(xdut.xcore.xarm3.gate_ser) at=120n

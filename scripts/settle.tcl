@@ -11,7 +11,10 @@ namespace eval ::settle {
         -throws {v(rf1) v(rf2) v(rf3) v(rf4)} -gates ""
         -figures {select_settle_ns enable_settle_ns route_errors break_before_make_ns}
     }
-    variable required {-data -schedule -carrier_hz -source_amplitude -expect_db -gates}
+    variable required {-data -schedule -carrier_hz -source_amplitude -expect_db}
+
+    # A settling time or gap that cannot be measured prints as 1e6 ns or -1e6 ns, so that
+    # it fails its row by a wide margin instead of reading as zero.
     variable failed_settle 1e6
     variable failed_gap -1e6
 }
@@ -84,19 +87,23 @@ proc ::settle::schedule {path} {
 proc ::settle::crossings {times values vth} {
     set rises {}
     set falls {}
-    set tp ""
+    set previous_time ""
     foreach t $times v $values {
-        if {$tp ne ""} {
-            if {$vp <= $vth && $v > $vth} {
-                lappend rises [expr {$tp + ($vth - $vp) / ($v - $vp) * ($t - $tp)}]
-            } elseif {$vp > $vth && $v <= $vth} {
-                lappend falls [expr {$tp + ($vth - $vp) / ($v - $vp) * ($t - $tp)}]
+        if {$previous_time ne ""} {
+            if {$previous_value <= $vth && $v > $vth} {
+                lappend rises [interpolate $previous_time $previous_value $t $v $vth]
+            } elseif {$previous_value > $vth && $v <= $vth} {
+                lappend falls [interpolate $previous_time $previous_value $t $v $vth]
             }
         }
-        set tp $t
-        set vp $v
+        set previous_time $t
+        set previous_value $v
     }
     return [dict create rise $rises fall $falls]
+}
+
+proc ::settle::interpolate {time_before value_before time value level} {
+    expr {$time_before + ($level - $value_before) / ($value - $value_before) * ($time - $time_before)}
 }
 
 proc ::settle::first_within {edges start end} {
@@ -108,19 +115,38 @@ proc ::settle::first_within {edges start end} {
     return ""
 }
 
+# Without -gates, the series gates are the columns that are neither time nor a
+# throw, in the order that the bench wrote them.
+proc ::settle::gate_columns {wave throw_names} {
+    set throw_indices [lmap name $throw_names {wavedata::index $wave $name}]
+    set names {}
+    set index 0
+    foreach name [lrange [dict get $wave names] 1 end] {
+        incr index
+        if {$index ni $throw_indices} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] != 4} {
+        error "[dict get $wave path]: [llength $names] columns besides time and the throws,\
+                expected the four series gates ([join $names { }])"
+    }
+    return $names
+}
+
 # Runs of samples with two or more gates above vth
 proc ::settle::overlaps {times gates vth start end} {
-    lassign $gates g1 g2 g3 g4
+    lassign $gates gate1 gate2 gate3 gate4
     set count 0
     set inside 0
-    foreach t $times a $g1 b $g2 c $g3 d $g4 {
+    foreach t $times v1 $gate1 v2 $gate2 v3 $gate3 v4 $gate4 {
         if {$t < $start} {
             continue
         }
         if {$t > $end} {
             break
         }
-        set on [expr {($a > $vth) + ($b > $vth) + ($c > $vth) + ($d > $vth) >= 2}]
+        set on [expr {($v1 > $vth) + ($v2 > $vth) + ($v3 > $vth) + ($v4 > $vth) >= 2}]
         if {$on && !$inside} {
             incr count
         }
@@ -149,14 +175,19 @@ proc ::settle::analyse {wave segments options} {
     if {$carrier <= 0 || $source <= 0} {
         error "-carrier_hz and -source_amplitude must be positive"
     }
-    foreach name {-throws -gates} {
-        if {[llength [dict get $options $name]] != 4} {
+    set throw_names [dict get $options -throws]
+    set gate_names [dict get $options -gates]
+    if {$gate_names eq ""} {
+        set gate_names [gate_columns $wave $throw_names]
+    }
+    foreach name {-throws -gates} names [list $throw_names $gate_names] {
+        if {[llength $names] != 4} {
             error "$name needs four column names"
         }
     }
     set times [wavedata::times $wave]
-    set throws [lmap name [dict get $options -throws] {wavedata::column $wave $name}]
-    set gates [lmap name [dict get $options -gates] {wavedata::column $wave $name}]
+    set throws [lmap name $throw_names {wavedata::column $wave $name}]
+    set gates [lmap name $gate_names {wavedata::column $wave $name}]
 
     # Periods of every segment, one pass per throw
     set windows {}

@@ -128,7 +128,7 @@ proc ::wavedata::read {path} {
 
 # Columns are matched by the name wrdata printed, then ignoring case, then
 # as a bare node name inside v().
-proc ::wavedata::column {wave name} {
+proc ::wavedata::index {wave name} {
     set names [dict get $wave names]
     set k [lsearch -exact $names $name]
     if {$k < 0} {
@@ -140,7 +140,11 @@ proc ::wavedata::column {wave name} {
     if {$k < 0} {
         error "[dict get $wave path]: no column $name (columns: [join $names { }])"
     }
-    return [lindex [dict get $wave columns] $k]
+    return $k
+}
+
+proc ::wavedata::column {wave name} {
+    lindex [dict get $wave columns] [index $wave $name]
 }
 
 proc ::wavedata::times {wave} {
@@ -177,30 +181,31 @@ proc ::wavedata::amplitudes {times values freq windows} {
     set started 0
     foreach t $times v $values {
         if {!$started} {
-            set tp $t
-            set vp $v
-            set cp [expr {cos($omega * $t)}]
-            set sp [expr {sin($omega * $t)}]
+            set time_before $t
+            set value_before $v
+            set cosine_before [expr {cos($omega * $t)}]
+            set sine_before [expr {sin($omega * $t)}]
             set started 1
             continue
         }
-        set c [expr {cos($omega * $t)}]
-        set s [expr {sin($omega * $t)}]
-        if {$tp >= $a && $t < $b} {
-            set inphase [expr {$inphase + ($vp * $cp + $v * $c) * ($t - $tp)}]
-            set quadrature [expr {$quadrature + ($vp * $sp + $v * $s) * ($t - $tp)}]
+        set cosine [expr {cos($omega * $t)}]
+        set sine [expr {sin($omega * $t)}]
+        if {$time_before >= $a && $t < $b} {
+            set step [expr {$t - $time_before}]
+            set inphase [expr {$inphase + ($value_before * $cosine_before + $v * $cosine) * $step}]
+            set quadrature [expr {$quadrature + ($value_before * $sine_before + $v * $sine) * $step}]
         } elseif {$t > $a} {
             while {1} {
-                set low [expr {max($tp, $a)}]
+                set low [expr {max($time_before, $a)}]
                 set high [expr {min($t, $b)}]
                 if {$high > $low} {
-                    set slope [expr {($v - $vp) / ($t - $tp)}]
-                    set vlow [expr {$vp + $slope * ($low - $tp)}]
-                    set vhigh [expr {$vp + $slope * ($high - $tp)}]
-                    set inphase [expr {$inphase + ($vlow * cos($omega * $low)
-                            + $vhigh * cos($omega * $high)) * ($high - $low)}]
-                    set quadrature [expr {$quadrature + ($vlow * sin($omega * $low)
-                            + $vhigh * sin($omega * $high)) * ($high - $low)}]
+                    set slope [expr {($v - $value_before) / ($t - $time_before)}]
+                    set value_low [expr {$value_before + $slope * ($low - $time_before)}]
+                    set value_high [expr {$value_before + $slope * ($high - $time_before)}]
+                    set inphase [expr {$inphase + ($value_low * cos($omega * $low)
+                            + $value_high * cos($omega * $high)) * ($high - $low)}]
+                    set quadrature [expr {$quadrature + ($value_low * sin($omega * $low)
+                            + $value_high * sin($omega * $high)) * ($high - $low)}]
                 }
                 if {$t < $b} {
                     break
@@ -218,10 +223,10 @@ proc ::wavedata::amplitudes {times values freq windows} {
                 }
             }
         }
-        set tp $t
-        set vp $v
-        set cp $c
-        set sp $s
+        set time_before $t
+        set value_before $v
+        set cosine_before $cosine
+        set sine_before $sine
     }
     error "data ended inside window $k"
 }

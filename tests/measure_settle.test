@@ -415,6 +415,56 @@ test settle-cli-16 {schedule with no segment} -body {
     refused {*}[dict replace [arguments first] -schedule [file join $::cases schedule_empty.txt]]
 } -result {1 {} 1}
 
+# Gate columns
+
+# Copy of a scenario's data with its columns rearranged: each entry of order is the
+# index of a column of the original, time first
+proc rearranged {name copy order} {
+    set channel [open [file join $::scratch $name.txt]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $::scratch $copy.txt] w]
+    foreach line $lines {
+        puts $channel [join [lmap k $order {lindex $line $k}] "  "]
+    }
+    close $channel
+    file copy -force [file join $::scratch $name.schedule] [file join $::scratch $copy.schedule]
+    return $copy
+}
+
+proc without_gates {name} {
+    dict remove [arguments $name] -gates
+}
+
+rearranged first extra_column {0 1 2 3 4 5 6 7 8 8}
+rearranged first three_gates {0 1 2 3 4 5 6 7}
+rearranged first gates_swapped {0 1 2 3 4 6 5 7 8}
+
+test settle-gates-1 {without -gates the four columns after the throws are the gates} -body {
+    set result [dict get [settle::run [without_gates first]] figures]
+    list [near [dict get $result break_before_make_ns] [gap_time 3.0] 0.02] \
+            [dict get $result route_errors]
+} -result {ok 0}
+
+test settle-gates-2 {without -gates the gates are taken in the order written} -body {
+    set result [dict get [settle::run [without_gates gates_swapped]] figures]
+    set named [figures gates_swapped]
+    list [dict get $result break_before_make_ns] \
+            [near [dict get $named break_before_make_ns] [gap_time 3.0] 0.02]
+} -result {-1e6 ok}
+
+test settle-gates-3 {a fifth column besides time and the throws} -body {
+    settle::run [without_gates extra_column]
+} -returnCodes error -match glob -result {*5 columns besides time and the throws*}
+
+test settle-gates-4 {three gate columns} -body {
+    settle::run [without_gates three_gates]
+} -returnCodes error -match glob -result {*3 columns besides time and the throws*}
+
+test settle-gates-5 {an explicit gate list still picks its columns by name} -body {
+    figure extra_column route_errors -figures route_errors
+} -result 0
+
 # Schedule checks
 
 proc schedule_text {text} {

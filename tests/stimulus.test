@@ -44,4 +44,17 @@ test stimulus-6 {a select out of range fails} -body {
     stimulus::parse "event 1 0.2 sel=4\nend 3\n"
 } -returnCodes error -match glob -result {*out of range}
 
+test stimulus-7 {the sources carry the stop time of the end line} -body {
+    set lines [split [stimulus::sources [sequence_of two_segments.seq]] \n]
+    lsearch -inline -glob $lines .csparam*
+} -result {.csparam stop_time=36.0000n}
+
+test stimulus-8 {the last segment ends at the stop time} -body {
+    lindex [split [string trim [stimulus::schedule [sequence_of two_segments.seq]]] \n] end
+} -result {segment 22.2750 36.0000 select 3}
+
+test stimulus-9 {a sequence that ends before its last checked event fails} -body {
+    stimulus::schedule [stimulus::parse "event 1 0.2 en=1 check=enable:1\nend 1\n"]
+} -returnCodes error -result {the sequence ends before its last checked event}
+
 cleanupTests
