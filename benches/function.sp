@@ -24,7 +24,7 @@ rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
 
-* KLU nearly halves the run time against the default solver, with the same steps.
+* KLU as in switching, about 5% faster than the default solver at tt
 .option klu
 
 .control

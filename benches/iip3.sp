@@ -20,7 +20,7 @@ vshu2 shu_b2 0 0
 vshu3 shu_b3 0 0
 vshu4 shu_b4 0 0
 
-* two tones 100 MHz apart at 0 dBm available each, 50 ohm loads
+* two tones of 0 dBm each, and loads
 .param amplitude={sqrt(0.4*pwr(10, 0/10))}
 vtone1 vs mid dc 0 sin(0 {amplitude} 4.95e9)
 vtone2 mid 0 dc 0 sin(0 {amplitude} 5.05e9)
@@ -30,14 +30,15 @@ rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
 
-.save v(vs) v(rf1)
-
-* 2 ns to settle, then 20 ns, the common period of both tones
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set probes = ( v(vs) v(rf1) )
+save $probes
+
+* The run is 2 ns of settling and then 20 ns, the common period of both tones.
 tran 2p 22.1n 0 2p
-wrdata iip3.dat v(vs) v(rf1)
+wrdata iip3.dat $probes
 .endc
 .end

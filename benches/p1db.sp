@@ -20,9 +20,9 @@ vshu2 shu_b2 0 0
 vshu3 shu_b3 0 0
 vshu4 shu_b4 0 0
 
-* 50 ohm source of available power pavs (dBm), 50 ohm loads
-.param pavs=-10
-.param amplitude={sqrt(0.4*pwr(10, pavs/10))}
+* source and loads
+.param available_power=-10
+.param amplitude={sqrt(0.4*pwr(10, available_power/10))}
 vsource vs 0 dc 0 sin(0 {amplitude} 5e9)
 rsource vs rfc 50
 rload1 rf1 0 50
@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach level -10 -8 -6 -4 -2 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  alterparam pavs = $level
+  alterparam available_power = $level
   reset
   tran 2p 4n 0 2p
   wrdata p1db_{$level}.dat v(vs) v(rf1)

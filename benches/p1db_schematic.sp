@@ -14,8 +14,8 @@ xarm3 com rf3 g_ser3 g_shi3 g_sho3 0 sp4t_arm3
 xarm4 com rf4 g_ser4 g_shi4 g_sho4 0 sp4t_arm4
 xrcom com 0 0 rhigh w=0.5e-6 l=6.4u b=0 m=1
 
-* estimated wire loads of the star and the arm lines (150 um for rf1 and rf4, 80 um for rf2
-* and rf3), which the arm cells no longer carry since the core is drawn
+* The arm cells no longer carry wire loads now that the core is drawn, so this deck adds the
+* estimated loads of the star and of the arm lines (150 um for rf1 and rf4, 80 um for rf2 and rf3).
 ccom com 0 15f
 cline1 rf1 0 12f
 cline2 rf2 0 6.4f
@@ -36,9 +36,9 @@ vshu2 shu_b2 0 0
 vshu3 shu_b3 0 0
 vshu4 shu_b4 0 0
 
-* 50 ohm source of available power pavs (dBm), 50 ohm loads
-.param pavs=-10
-.param amplitude={sqrt(0.4*pwr(10, pavs/10))}
+* source and loads
+.param available_power=-10
+.param amplitude={sqrt(0.4*pwr(10, available_power/10))}
 vsource vs 0 dc 0 sin(0 {amplitude} 5e9)
 rsource vs rfc 50
 rload1 rf1 0 50
@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach level -10 -8 -6 -4 -2 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  alterparam pavs = $level
+  alterparam available_power = $level
   reset
   tran 2p 4n 0 2p
   wrdata p1db_{$level}.dat v(vs) v(rf1)

@@ -15,16 +15,16 @@ vdd vdd chip_ground {vdd}
 .param ground_inductance=0
 lground chip_ground 0 {ground_inductance}
 
-* driver inputs, throw i selected by on<i> = 1
-.param on1=0 on2=0 on3=0 on4=0
-vser1 ser_b1 chip_ground {vdd*(1-on1)}
-vser2 ser_b2 chip_ground {vdd*(1-on2)}
-vser3 ser_b3 chip_ground {vdd*(1-on3)}
-vser4 ser_b4 chip_ground {vdd*(1-on4)}
-vshu1 shu_b1 chip_ground {vdd*on1}
-vshu2 shu_b2 chip_ground {vdd*on2}
-vshu3 shu_b3 chip_ground {vdd*on3}
-vshu4 shu_b4 chip_ground {vdd*on4}
+* driver inputs
+.param selected1=0 selected2=0 selected3=0 selected4=0
+vser1 ser_b1 chip_ground {vdd*(1-selected1)}
+vser2 ser_b2 chip_ground {vdd*(1-selected2)}
+vser3 ser_b3 chip_ground {vdd*(1-selected3)}
+vser4 ser_b4 chip_ground {vdd*(1-selected4)}
+vshu1 shu_b1 chip_ground {vdd*selected1}
+vshu2 shu_b2 chip_ground {vdd*selected2}
+vshu3 shu_b3 chip_ground {vdd*selected3}
+vshu4 shu_b4 chip_ground {vdd*selected4}
 
 * 50 ohm ports, rfc first
 vp1 rfc 0 dc 0 ac 1 portnum 1 z0 50
@@ -38,13 +38,15 @@ set num_threads=1
 
 foreach selection 1 2 3 4
   foreach throw 1 2 3 4
-    alterparam on{$throw} = 0
+    alterparam selected{$throw} = 0
   end
-  alterparam on{$selection} = 1
+  alterparam selected{$selection} = 1
   reset
   sp lin 45 1e9 12e9
 
   * curves of this selection
+  * The isolation curve starts at 1e6 dB and takes the least over the other throws, seen
+  * from both ends of the selected path.
   let port = $selection + 1
   set selected = "$&port"
   let insertion = -db(s_{$selected}_1)
@@ -70,7 +72,8 @@ foreach selection 1 2 3 4
     echo "selection $selection has a failed measure"
     quit 1
   end
-  echo "selection $selection, insertion loss $&insertion_loss dB, return loss $&return_loss dB, isolation $&isolation_10ghz dB at 10 GHz and $&isolation_6ghz dB at 6 GHz"
+  echo "selection $selection, insertion loss $&insertion_loss dB, return loss $&return_loss dB"
+  echo "selection $selection, isolation $&isolation_10ghz dB at 10 GHz, $&isolation_6ghz dB at 6 GHz"
 
   * worst so far
   if $selection = 1

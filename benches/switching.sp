@@ -26,7 +26,8 @@ rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
 
-* KLU nearly halves the run time against the default solver, with the same steps.
+* At ss_cold the default solver spends a third of the run factoring this matrix, and KLU
+* takes the same steps there in about 40% less time.
 .option klu
 
 .control
