@@ -44,10 +44,10 @@ test stimulus-6 {a select out of range fails} -body {
     stimulus::parse "event 1 0.2 sel=4\nend 3\n"
 } -returnCodes error -match glob -result {*out of range}
 
-test stimulus-7 {the sources carry the stop time of the end line} -body {
+test stimulus-7 {the run stops 0.1 ns after the end line} -body {
     set lines [split [stimulus::sources [sequence_of two_segments.seq]] \n]
     lsearch -inline -glob $lines .csparam*
-} -result {.csparam stop_time=36.0000n}
+} -result {.csparam stop_time=36.1000n}
 
 test stimulus-8 {the last segment ends at the stop time} -body {
     lindex [split [string trim [stimulus::schedule [sequence_of two_segments.seq]]] \n] end
