@@ -14,14 +14,15 @@ vtone1 vs mid dc 0 sin(0 {amplitude} 4.95e9)
 vtone2 mid 0 dc 0 sin(0 {amplitude} 5.05e9)
 rsource vs rfc 50
 
-.save v(vs) v(rf1)
-
-* 2 ns to settle, then 20 ns, the common period of both tones
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set probes = ( v(vs) v(rf1) )
+save $probes
+
+* The run is 2 ns of settling and then 20 ns, the common period of both tones.
 tran 2p 22.1n 0 2p
-wrdata iip3.dat v(vs) v(rf1)
+wrdata iip3.dat $probes
 .endc
 .end

@@ -7,8 +7,8 @@ xmatch rfc com sp4t_lmatch
 .include rf1_selected.inc
 
 * 50 ohm source at the compression point and 5 dB past it
-.param pavs=9
-.param amplitude={sqrt(0.4*pwr(10, pavs/10))}
+.param available_power=9
+.param amplitude={sqrt(0.4*pwr(10, available_power/10))}
 vsource vs 0 dc 0 sin(0 {amplitude} 5e9)
 rsource vs rfc 50
 
@@ -18,7 +18,7 @@ rsource vs rfc 50
 .control
 set num_threads=1
 foreach level 9 14
-  alterparam pavs = $level
+  alterparam available_power = $level
   reset
   save v(com) v(rf1)
   foreach device xarm2.xmser xarm3.xmser xarm4.xmser xarm1.xmshi xarm1.xmsho xarm1.xmser
