@@ -1,9 +1,8 @@
 waspfourthrow function bench: every control sequence at a 1 GHz carrier
-.include ../cells/waspfourthrow.spice
 .include ../cells/sp4t_lmatch.spice
 
 * whole circuit at transistor level
-xdut rfc rf1 rf2 rf3 rf4 sel0 sel1 en clk vdd 0 waspfourthrow
+.include ../build/benches/waspfourthrow_flat.inc
 
 * supplies, controls and stop time
 .include ../build/benches/function.inc
@@ -31,8 +30,8 @@ rload4 rf4 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xdut.xcore.xarm1.gate_ser) v(xdut.xcore.xarm2.gate_ser)
-+ v(xdut.xcore.xarm3.gate_ser) v(xdut.xcore.xarm4.gate_ser) )
+set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xcore.xarm1.gate_ser) v(xcore.xarm2.gate_ser)
++ v(xcore.xarm3.gate_ser) v(xcore.xarm4.gate_ser) )
 save $probes
 
 * The step is held at 25 ps, 40 points a carrier period, because settle.tcl reads the

@@ -1,9 +1,8 @@
 waspfourthrow idle bench: static supply current with the clock stopped
-.include ../cells/waspfourthrow.spice
 .include ../cells/sp4t_lmatch.spice
 
 * whole circuit at transistor level
-xdut rfc rf1 rf2 rf3 rf4 sel0 sel1 en clk vdd 0 waspfourthrow
+.include ../build/benches/waspfourthrow_flat.inc
 
 * supplies, controls and stop time
 .include ../build/benches/idle.inc
@@ -30,15 +29,15 @@ rload4 rf4 0 50
 * tens of ns after the last edge.
 .control
 set num_threads=1
-save i(vdd) v(xdut.xcore.xarm3.gate_ser)
+save i(vdd) v(xcore.xarm3.gate_ser)
 
 * With no carrier the step may grow to 100 ps between edges. At 500 ps the current with
 * enable low read 3% below that of a 10 ps run.
 tran 10p $&stop_time 0 100p
 meas tran enabled_a avg i(vdd) from=100n to=120n
 meas tran disabled_a avg i(vdd) from=180n to=200n
-meas tran gate_enabled find v(xdut.xcore.xarm3.gate_ser) at=120n
-meas tran gate_disabled find v(xdut.xcore.xarm3.gate_ser) at=200n
+meas tran gate_enabled find v(xcore.xarm3.gate_ser) at=120n
+meas tran gate_disabled find v(xcore.xarm3.gate_ser) at=200n
 let supply_enabled_ua = -enabled_a * 1e6
 let supply_disabled_ua = -disabled_a * 1e6
 echo "supply_enabled_ua = $&supply_enabled_ua"

@@ -49,3 +49,66 @@ Verdict check too strict
   which also carries the run's summary, and it read the exit status of ``tee``, not of
   ``signoff``. Fix: the check takes the verdict word followed by its summary and reads
   ``signoff``'s own exit status. Run: ``.ci/run`` on a clean clone of main.
+
+Switching bench CPU time, second round
+  Symptom: with the arms on the RF card, one ``switching`` run took 10 minutes at tt and
+  16 at ss_cold on one thread, and its ten runs were 130 of the 146 CPU-minutes of CI.
+  Cause: the 10 GHz carrier held the step at 2.5 ps, about 61,000 time points of three
+  Newton iterations each over 152 ns, and at ss_cold the default solver spent 38% of the
+  run factoring. Letting the step grow past 10 ps at a 2.5 GHz carrier did not help,
+  because the truncation check then rejected a third of the steps. Fix: a 2.5 GHz carrier
+  with the step held at 10 ps, KLU, and enable one cycle earlier (148 ns). Settling at
+  ss_cold and tt stayed within 0.1 ns of the 10 GHz run and break-before-make within
+  0.14 ns. A run took 2.6 minutes at tt and 2.7 at ss_cold on the schematic. Run:
+  ``switching`` at every corner, and 40 ns trials of the ss_cold deck in scratch folders.
+
+Function bench at 500 MHz
+  Symptom: a trial of ``function`` at a 500 MHz carrier with a 50 ps step took 241 s
+  against 340 s, but read the selected throw at -1.77 and -1.86 dB against the expected
+  -1.0 dB in the enable-pulse and a-to-b-to-a segments. Cause: the final window of five
+  carrier periods reached back into the settling of those short segments. Fix: none, the
+  bench keeps its 1 GHz carrier. Run: ``function`` at tt in a scratch configuration.
+
+Idle measure past the end of the data
+  Symptom: ``idle`` reported its gate state at 200 ns as a failed measure once the stop
+  time came from the sequence file. Cause: the stop time, printed to ngspice with ten
+  digits, fell one rounding step below the 200 ns of the measure. Fix: the run stops
+  0.1 ns after the end of the sequence. Run: ``idle``.
+
+Drain to source wiring of the drawn devices
+  Symptom: the first drawn core gave 40.9 dB of core isolation at ss_hot and 10.2 dB of
+  return loss at tt for the whole switch. Cause: the kit's generator puts Via1 and Metal2
+  along the whole of every drain and source strip, and Metal2 beside Metal1 doubled the
+  drain to source wiring capacitance (2.5 against 1.4 fF a finger gap), which adds to an
+  off series device's coupling and loads the common node through every off arm. Fix: Via1
+  and Metal2 on the outer half of each strip only, joined by Metal3 combs, which took the
+  common node to throw coupling from 21.3 to 11.5 fF an arm. Run: ``core_sparam`` at
+  ss_hot and ``sparam`` at tt on the extraction.
+
+RF card simulated finger by finger
+  Symptom: the extracted core gave 0.3 dB less loss at 10 GHz than the schematic (1.58
+  against 1.59 dB at tt, with 454 fF of wiring added), and ``p1db`` took 321 s against 32 s.
+  Cause: Magic extracts each finger as a device of its own, and the kit's RF card then
+  applies its one- and two-finger corrections to each of the 96 fingers. Fix:
+  ``scripts/merge_fingers.tcl`` joins the fingers of each device again (ng = 8, junction
+  areas and perimeters summed per node), and both configurations name that netlist as the
+  extraction. Loss came to 1.90 dB at tt and ``p1db`` to 65 s. Run: ``sparam`` at tt and
+  ss_hot and ``p1db`` at tt, on both netlists.
+
+Extraction that returns our own netlist
+  Symptom: with ``extracted`` set in the core's configuration, ``signoff extract`` of that
+  configuration wrote the merged netlist back instead of Magic's, and failed on a clean
+  clone where the merged file did not exist yet. Cause: signoff takes the project's own
+  extraction wherever that key is set. Fix: Magic's netlist comes from
+  ``layout/magic_extraction.toml``, a configuration of the same cell without the key.
+  Run: ``make extracted`` on a clean build folder.
+
+Probes into the extracted core
+  Symptom: ``switching`` on the extracted core stopped after 944 s with "no such vector
+  xdut.xcore.xarm1.gate_ser". Cause: signoff renames a probe into the flat extracted
+  netlist (``xcore.xarm1.gate_ser`` to ``xcore.xarm1_gate_ser``) only where the core is
+  instantiated at the top of the deck, and these decks reached it through the top-level
+  subcircuit. Fix: the whole-circuit decks include the top level's body flat
+  (``build/benches/waspfourthrow_flat.inc``, made from ``cells/waspfourthrow.spice``).
+  Run: a probe trial deck with the core at the top, in a subcircuit and in an include, then
+  ``idle`` and ``switching`` at tt.
