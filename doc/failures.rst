@@ -86,8 +86,8 @@ Drain to source wiring of the drawn devices
   ss_hot and ``sparam`` at tt on the extraction.
 
 RF card simulated finger by finger
-  Symptom: the extracted core gave 0.3 dB less loss at 10 GHz than the schematic (1.58
-  against 1.59 dB at tt, with 454 fF of wiring added), and ``p1db`` took 321 s against 32 s.
+  Symptom: the extracted core gave the schematic's loss at 10 GHz (1.58 against 1.59 dB at
+  tt), although the layout adds 454 fF of wiring, and ``p1db`` took 321 s against 32 s.
   Cause: Magic extracts each finger as a device of its own, and the kit's RF card then
   applies its one- and two-finger corrections to each of the 96 fingers. Fix:
   ``scripts/merge_fingers.tcl`` joins the fingers of each device again (ng = 8, junction
