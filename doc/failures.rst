@@ -112,3 +112,12 @@ Probes into the extracted core
   (``build/benches/waspfourthrow_flat.inc``, made from ``cells/waspfourthrow.spice``).
   Run: a probe trial deck with the core at the top, in a subcircuit and in an include, then
   ``idle`` and ``switching`` at tt.
+
+Space beside a wide Metal1 line
+  Symptom: our own layout rule script stopped ``make test`` with a Metal1 space of 0.21 um
+  against the 0.22 um beside wide lines, at two places between rf2 and rf3, while the
+  kit's DRC in ``signoff`` passed the core. Cause: the tie ring of the throw bias resistor
+  (0.4 um wide, a 2.7 um run) came within 0.21 um of the guard ring strip of the 72 um
+  output shunt. The 80 um shunts of rf1 and rf4 leave 0.71 um there. Fix: the bias
+  resistor sits 0.05 um higher, which leaves 0.26 um. Run: ``.ci/run`` on a clean clone,
+  then ``make layout-rules`` and ``signoff run signoff/sp4t_core.toml``.

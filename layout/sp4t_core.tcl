@@ -220,8 +220,11 @@ proc arm {output_width} {
     gate_feed shi $shi_gate $h(end)
     gate_feed sho $sho_gate $h(end)
 
-    # throw bias resistor beside the output shunt, from its drain bus to its source bus
-    lassign [resistor bias_res $::bias_res_x $h(sho)] upper lower
+    # Throw bias resistor beside the output shunt, from its drain bus to its source bus. It
+    # sits 0.05 um above the shunt's centre, because its tie ring would otherwise come within
+    # 0.21 um of the 72 um shunt's guard ring strip, under the 0.22 um beside wide Metal1.
+    set bias_y [expr {$h(sho) + 0.05}]
+    lassign [resistor bias_res $::bias_res_x $bias_y] upper lower
     foreach {terminal bus} [list $upper $sho_drain_bottom $lower $sho_source_top] {
         rect m2 [expr {$::bias_res_x - 0.18}] [expr {$terminal - 0.25}] [expr {$::bias_res_x + 0.18}] [expr {$terminal + 0.25}]
         rect via2 [expr {$::bias_res_x - 0.1}] [expr {$terminal - 0.1}] [expr {$::bias_res_x + 0.1}] [expr {$terminal + 0.1}]
@@ -229,7 +232,7 @@ proc arm {output_width} {
             [expr {$::bias_res_x + 0.15}] [expr {max($terminal, $bus) + 0.15}]
     }
     rect m3 [expr {$::bias_res_x - 0.15}] $sho_drain_bottom -$bus_half $sho_drain_top
-    rect m1 [lindex $::wall_west 1] [expr {$h(sho) - 0.15}] [expr {$::bias_res_x - 1.2}] [expr {$h(sho) + 0.15}]
+    rect m1 [lindex $::wall_west 1] [expr {$bias_y - 0.15}] [expr {$::bias_res_x - 1.2}] [expr {$bias_y + 0.15}]
 }
 
 # Star: arm 1 west, arms 2 and 3 south, arm 4 east, common port north
