@@ -41,7 +41,7 @@ C {lab_pin.sym} 140 -240 2 0 {name=l_Mshi_b lab=vss}
 T {shorts the series off coupling} 100 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 360 -240 0 1 {name=Msho l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 340 -240 0 0 {name=l_Msho_b lab=vss}
-T {sized for the 150 um line of this throw} 300 -140 0 0 0.2 0.2 {}
+T {sized for a 150 um line, drawn 43 um} 300 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -80 -400 3 0 {name=Rser w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {7 kOhm, so the gate floats at RF} -180 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 40 -240 3 0 {name=Rshi w=0.5e-6 l=2.06u model=rhigh body=vss spiceprefix=X b=0 m=1}
