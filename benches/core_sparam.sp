@@ -9,16 +9,16 @@ xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
 + vdd 0 sp4t_driver
 vdd vdd 0 {vdd}
 
-* driver inputs: on<i> = 1 selects throw i, set in the control section
-.param on1=0 on2=0 on3=0 on4=0
-vser1 ser_b1 0 {vdd*(1-on1)}
-vser2 ser_b2 0 {vdd*(1-on2)}
-vser3 ser_b3 0 {vdd*(1-on3)}
-vser4 ser_b4 0 {vdd*(1-on4)}
-vshu1 shu_b1 0 {vdd*on1}
-vshu2 shu_b2 0 {vdd*on2}
-vshu3 shu_b3 0 {vdd*on3}
-vshu4 shu_b4 0 {vdd*on4}
+* driver inputs, selected<i> = 1 selects throw i
+.param selected1=0 selected2=0 selected3=0 selected4=0
+vser1 ser_b1 0 {vdd*(1-selected1)}
+vser2 ser_b2 0 {vdd*(1-selected2)}
+vser3 ser_b3 0 {vdd*(1-selected3)}
+vser4 ser_b4 0 {vdd*(1-selected4)}
+vshu1 shu_b1 0 {vdd*selected1}
+vshu2 shu_b2 0 {vdd*selected2}
+vshu3 shu_b3 0 {vdd*selected3}
+vshu4 shu_b4 0 {vdd*selected4}
 
 * 50 ohm ports: 1 is the common node, 2 to 5 are rf1 to rf4
 vp1 com 0 dc 0 ac 1 portnum 1 z0 50
@@ -29,73 +29,52 @@ vp5 rf4 0 dc 0 ac 0 portnum 5 z0 50
 
 .control
 set num_threads=1
-set iso10_worst = 1000
-set failures = 0
 
-foreach sel 1 2 3 4
-  foreach t 1 2 3 4
-    alterparam on{$t} = 0
+foreach selection 1 2 3 4
+  foreach throw 1 2 3 4
+    alterparam selected{$throw} = 0
   end
-  alterparam on{$sel} = 1
+  alterparam selected{$selection} = 1
   reset
   sp lin 45 1e9 12e9
 
-  * the selected throw is port sel+1
-  let port = $sel + 1
-  set p = "$&port"
-  let il = -db(s_{$p}_1)
-  let rl = -db(s_1_1)
-
-  * A failed meas keeps what the vector held, so each one starts from -1, which no
-  * passive loss or isolation in dB can be.
-  let il10 = -1
-  let rl10 = -1
-  meas sp il10 find il at=10e9
-  meas sp rl10 find rl at=10e9
-  if min(il10, rl10) < 0
-    let count = $failures + 1
-    set failures = "$&count"
-  end
-
-  * both ends of the selected path against every other throw
-  set sel_iso10 = 1000
-  set sel_iso6 = 1000
-  foreach q 2 3 4 5
-    if $q <> $p
-      let from_common = -db(s_{$q}_1)
-      let from_throw = -db(s_{$q}_{$p})
-      let a10 = -1
-      let b10 = -1
-      let a6 = -1
-      let b6 = -1
-      meas sp a10 find from_common at=10e9
-      meas sp b10 find from_throw at=10e9
-      meas sp a6 find from_common at=6e9
-      meas sp b6 find from_throw at=6e9
-      if min(min(a10, b10), min(a6, b6)) < 0
-        let count = $failures + 1
-        set failures = "$&count"
-      end
-      let i10 = min(a10, b10)
-      let i6 = min(a6, b6)
-      if i10 < $sel_iso10
-        set sel_iso10 = "$&i10"
-      end
-      if i6 < $sel_iso6
-        set sel_iso6 = "$&i6"
-      end
+  * curves of this selection
+  * The isolation curve starts at 1e6 dB and takes the least over the other throws, seen
+  * from both ends of the selected path.
+  let port = $selection + 1
+  set selected = "$&port"
+  let insertion = -db(s_{$selected}_1)
+  let isolation = 0 * insertion + 1e6
+  foreach other 2 3 4 5
+    if $other <> $selected
+      let isolation = min(isolation, min(-db(s_{$other}_1), -db(s_{$other}_{$selected})))
     end
   end
-  if $sel_iso10 < $iso10_worst
-    set iso10_worst = "$sel_iso10"
+
+  * A failed meas leaves its vector as it was, so each result is set to 1e6 first, and a
+  * result still at 1e6 afterwards stops the run with no figures.
+  let insertion_loss = 1e6
+  let isolation_10ghz = 1e6
+  let isolation_6ghz = 1e6
+  meas sp insertion_loss find insertion at=10e9
+  meas sp isolation_10ghz find isolation at=10e9
+  meas sp isolation_6ghz find isolation at=6e9
+  if insertion_loss = 1e6 | isolation_10ghz = 1e6 | isolation_6ghz = 1e6
+    echo "selection $selection has a failed measure"
+    quit 1
   end
-  echo "selection $sel: isolation $sel_iso10 dB at 10 GHz, $sel_iso6 dB at 6 GHz, loss $&il10 dB and common port return loss $&rl10 dB at 10 GHz"
+  echo "selection $selection, core loss $&insertion_loss dB at 10 GHz"
+  echo "selection $selection, isolation $&isolation_10ghz dB at 10 GHz, $&isolation_6ghz dB at 6 GHz"
+
+  * worst so far
+  if $selection = 1
+    set worst_isolation_10ghz = "$&isolation_10ghz"
+  end
+  if isolation_10ghz < $worst_isolation_10ghz
+    set worst_isolation_10ghz = "$&isolation_10ghz"
+  end
 end
 
-if $failures > 0
-  echo "core_sparam: $failures failed measure groups, so no figure is printed"
-  quit 1
-end
-echo "isolation_10ghz_db = $iso10_worst"
+echo "isolation_10ghz_db = $worst_isolation_10ghz"
 .endc
 .end
