@@ -47,7 +47,7 @@ build/benches/%.inc build/benches/%.schedule &: benches/%.seq benches/stimulus.t
 	$(TCLSH) benches/stimulus.tcl $< build/benches/$*.inc build/benches/$*.schedule
 
 # typical benches and the results table
-typical: netlists
+typical: netlists extracted
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/waspfourthrow.toml $$bench --corner tt || exit 1; \
 	done
@@ -67,7 +67,7 @@ signoff: netlists layout extracted
 
 test: tcltest sequencer-sim signoff layout-rules
 
-iip3: netlists
+iip3: netlists extracted
 	$(SIGNOFF) sim signoff/waspfourthrow.toml iip3 --corner tt
 
 # Studies outside CI, recorded in the README, doc/crossings.rst and the design review
@@ -76,11 +76,11 @@ GROUND_INDUCTANCES = 0,10p,25p,50p,100p
 CROSSING_CORNERS = ff_low_hot,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold
 CROSSING_BENCHES = sparam p1db_schematic switching
 
-ground: netlists
+ground: netlists extracted
 	$(SIGNOFF) sim signoff/waspfourthrow.toml sparam --corner tt \
 	  --at ground_inductance=$(GROUND_INDUCTANCES) --out build/ground | tee build/ground.log
 
-crossings: netlists
+crossings: netlists extracted
 	$(SIGNOFF) sim studies/waspfourthrow.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 

@@ -20,39 +20,121 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), from the `signoff run signoff/waspfourthrow.toml` that `.ci/run` made on a clean clone of
-commit ee0426e, worst over the five corners unless the corner says otherwise. Nothing is extracted yet, so no figure
-here is from a layout. Extraction will carry capacitance but no substrate coupling, so extracted
-isolation figures will flatter the silicon.
+Each figure is the worst over the five corners of the lock unless a corner is named. The
+extracted column is from the `signoff run` of both configurations that `.ci/run` made on a
+clean clone of commit ba1de27, with `sp4t_core` drawn and extracted in every deck that
+instantiates it. The schematic column is from `signoff sim signoff/waspfourthrow.toml sparam
+p1db iip3 switching idle --schematic` on commit 7ece17a, whose arms carry no estimated wire
+loads since the core is drawn, so it flatters loss and return loss. The driver, the sequencer
+and the matching inductor stay schematics in both columns.
 
-| figure | limit | worst | corner | source |
-|---|---|---|---|---|
-| insertion loss at 10 GHz | at most 3.5 dB | 1.43 dB | ss_hot | schematic |
-| isolation at 10 GHz | at least 35 dB | 47.1 dB | ss_hot | schematic, no substrate coupling |
-| return loss, 2 to 10 GHz | at least 10 dB | 18.1 dB | ss_hot | schematic |
-| isolation at 6 GHz (stretch) | at least 45 dB | 51.4 dB | ss_hot | schematic, no substrate coupling |
-| input P1dB at 5 GHz | at least 0 dBm | 9.0 dBm | ff_hot | schematic |
-| input P1dB at 5 GHz, `p1db` bench on `sp4t_core` | at least 0 dBm | 10.7 dBm | tt | schematic (core not drawn yet) |
-| IIP3 at 5 GHz (stretch) | at least 13 dBm | 18.6 dBm | ff_hot | schematic |
-| select edge to within 0.5 dB | at most 25 ns | 18.1 ns | ss_cold | schematic |
-| enable rising to within 0.5 dB | at most 25 ns | 18.1 ns | ss_cold | schematic |
-| wrong routes, full sequence | 0 | 0 | tt | schematic |
-| wrong routes, short sequence | 0 | 0 | every corner | schematic |
-| break-before-make, 5 mismatch samples | at least 0 ns | 3.33 ns | tt sample 3 | schematic |
-| static supply current, enable high | at most 20 uA | 0.039 uA | tt | schematic |
-| static supply current, enable low | at most 20 uA | 0.044 uA | tt | schematic |
+Extraction carries capacitance but no substrate coupling, so every isolation figure from it
+flatters the silicon. Every isolation figure also assumes that the ports' ground and the chip
+ground are one node (see Ground below).
 
-The rows of the Verilog-A model, the logic's Icarus bench and reset test, and the OpenROAD flow of
-the sequencer are not built yet. They stand in `signoff/pending` with the drawn core and the three
-planted faults that come with those parts.
+| figure | limit | schematic | extracted |
+|---|---|---|---|
+| insertion loss at 10 GHz | at most 3.5 dB | 1.92 dB, ss_hot | 2.27 dB, ss_hot |
+| isolation at 10 GHz (no substrate coupling) | at least 35 dB | 45.2 dB, ss_hot | 42.7 dB, ss_hot |
+| return loss, 2 to 10 GHz | at least 10 dB | 19.6 dB, ss_hot | 13.6 dB, tt |
+| isolation at 6 GHz, stretch (no substrate coupling) | at least 45 dB | 50.3 dB, ss_hot | 47.1 dB, ss_hot |
+| core alone, isolation at 10 GHz (no substrate coupling) | at least 35 dB | 45.2 dB, ss_hot | 42.8 dB, ss_hot |
+| input P1dB at 5 GHz, `p1db_schematic` | at least 0 dBm | 9.2 dBm, ff_hot | (stays a schematic) |
+| input P1dB at 5 GHz, `p1db` | at least 0 dBm, tt | 11.1 dBm | 10.8 dBm |
+| IIP3 at 5 GHz, stretch | at least 13 dBm | 19.0 dBm, ff_hot | 18.7 dBm, ff_hot |
+| select edge to within 0.5 dB | at most 25 ns | 18.0 ns, ss_cold | 18.0 ns, ss_cold |
+| enable rising to within 0.5 dB | at most 25 ns | 18.0 ns, ss_cold | 17.6 ns, ss_hot |
+| wrong routes, full sequence (`function`) | 0, tt | not run | 0 |
+| wrong routes, short sequence (`switching`) | 0 | 0 | 0 |
+| break-before-make, 5 mismatch samples at tt | at least 0 ns | 3.34 ns | 3.39 ns |
+| static supply current, enable high, tt | at most 20 uA | 0.039 uA | 0.039 uA |
+| static supply current, enable low, tt | at most 20 uA | 0.044 uA | 0.044 uA |
+
+The core alone is `core_sparam` in `signoff/sp4t_core.toml`, without the matching inductor; its
+schematic figure is from `signoff sim signoff/sp4t_core.toml core_sparam --schematic`. The
+P1dB of `p1db_schematic` is from the CI run and carries estimated wire loads of its own. The
+settling figures move in steps of 0.4 ns, one period of the 2.5 GHz carrier of `switching`.
+signoff labels the rows of `signoff/waspfourthrow.toml` "met on the schematic" in its table
+although the core that it simulates there is the extraction (its `netlists/sp4t_core.spice`),
+because the driver and sequencer are schematics. The rows of the Verilog-A model, the logic's
+bench and reset test, and the OpenROAD flow of the sequencer are not built yet. They stand in
+`signoff/pending` with the planted model and logic faults.
+
+At the crossings of the specification's ranges every row holds too (`doc/crossings.rst`). Slow
+transistors with best-case resistors at 85 C give the most loss (2.31 dB), and fast transistors
+at 1.08 V and 85 C the least P1dB (8.97 dBm).
+
+## Layout
+
+![sp4t_core layout](doc/sp4t_core_layout.png)
+
+The core is drawn by `layout/sp4t_core.tcl` with the kit's Magic generators and is 145 by
+88 um (12,745 um2). Arm 1 points west, arms 2 and 3 south and arm 4 east, around a common node
+on TopMetal2 that leaves north to the matching inductor. Every arm is drawn by one procedure and
+then turned into place, and its line runs 42 to 43 um on TopMetal2. `layout/README.md` describes
+the floorplan, the ground and the pins. In the CI run the kit's DRC found no error, LVS matched
+and the planted layout fault (an output shunt's drain left without its via stack) failed LVS.
+
+Magic extracts each finger of the twelve 8-finger devices as a device of its own, and the kit's
+RF card then applies its one- and two-finger corrections to every finger. That gave the
+schematic's loss despite 454 fF of added wiring, and a P1dB run five times slower.
+`scripts/merge_fingers.tcl` therefore joins the fingers of each device again (ng = 8, junction
+areas and perimeters summed per node) and both configurations name that netlist as the
+extraction. `layout/magic_extraction.toml` gives Magic's own netlist to the merge, because
+signoff returns the project's extraction wherever the `extracted` key is set.
+
+### Layout rules of our own
+
+Besides the kit's DRC in `signoff`, `make layout-rules` measures two of the kit's rules on the
+drawn core with `scripts/layout_rules.py`, and `make test` runs it last. LU.b asks that every
+part of an N+ area outside NWell lies within 20 um of a substrate tie. The script grows the ties
+with a 256-sided polygon and bisects to 1 nm, so its figure is a Euclidean upper bound good to
+a few nanometres. The second rule is the space beside wide lines, 0.22 um on Metal1 lines wider
+than 0.3 um and 0.24 um on Metal2 to Metal5 lines wider than 0.39 um over a parallel run of more
+than 1 um, 0.6 um where both width and run pass 10 um, and 5 um on TopMetal2 lines wider than
+5 um over a run of more than 50 um. The layers, and what counts as N+, a well, a tie, a width
+and a run, follow the kit's KLayout rule deck. We use KLayout's Python module (`$PYTHON_EXE`)
+because these figures need Boolean operations, Euclidean growth and edge pairs with their run
+lengths, which Magic gives only as pass-or-fail rules. The script exits with 1 when a rule is
+broken and 2 when the GDS is missing, unreadable or lacks the cell.
+
+| figure (CI run) | measured | rule |
+|---|---|---|
+| largest distance from N+ to a substrate tie (LU.b) | 2.66 um | at most 20 um |
+| least space beside a wide Metal1 line | 0.26 um | at least 0.22 um |
+| least space where width and run pass 10 um, Metal1 to Metal5 | no such pair | at least 0.6 um |
+| least space beside a wide Metal2 to Metal5 line | no such pair | at least 0.24 um |
+| least space beside a wide TopMetal2 line | 18 um | at least 5 um |
+
+The first CI run of the drawn core found 0.21 um beside a wide Metal1 line, which the kit's DRC
+had passed, and the layout was mended (`doc/failures.rst`).
+
+## Ground
+
+The isolation rests on the ground. If the chip ground and the ports' ground share an
+inductance, the selected path's currents lift the chip ground and every shunt-grounded throw
+follows it. `make ground` runs `sparam` at tt with that inductance swept, here on the extracted
+core (commit 7ece17a). The 35 dB limit at 10 GHz holds up to about 13 pH of shared inductance
+(36.0 dB at 12 pH and 34.5 dB at 15 pH at ss_hot), far less than one bond wire. The same
+inductance in each shunt's own return costs well under 1 dB. So the layout puts a ground beside
+each RF pin, returns each throw's output shunt and ties to the ground beside that throw, and
+runs a continuous ground between the arms, and the isolation figures assume ground-signal-ground
+pads whose grounds meet the chip ground without a shared path.
+
+| shared ground inductance | isolation at 10 GHz | isolation at 6 GHz | loss at 10 GHz |
+|---|---|---|---|
+| 0 | 45.4 dB | 49.7 dB | 1.90 dB |
+| 10 pH | 37.7 dB | 45.1 dB | 1.93 dB |
+| 25 pH | 30.9 dB | 39.2 dB | 1.98 dB |
+| 50 pH | 25.2 dB | 33.6 dB | 2.07 dB |
+| 100 pH | 19.5 dB | 27.8 dB | 2.30 dB |
 
 ## Blocks
 
 | cell | source | contents |
 |---|---|---|
-| `sp4t_arm1` .. `sp4t_arm4` | `cells/sp4t_armN.sch` (xschem) | series device, inner shunt, arm line as an estimated wire load, output shunt sized for its throw, three 7 kOhm rhigh gate resistors, 20 kOhm bias resistor |
-| `sp4t_core` | `cells/sp4t_core.spice` | the four arms at `com`, with its 20 kOhm bias resistor and wire load; the block that will be drawn |
+| `sp4t_arm1` .. `sp4t_arm4` | `cells/sp4t_armN.sch` (xschem) | series device, inner shunt and output shunt on the kit's RF card (`rfmode=1`), output shunt sized for its throw, three 7 kOhm rhigh gate resistors, 20 kOhm bias resistor |
+| `sp4t_core` | `cells/sp4t_core.spice`, `layout/sp4t_core.tcl` | the four arms at `com`, with its 20 kOhm bias resistor, drawn in Magic and extracted |
 | `sp4t_lmatch` | `cells/sp4t_lmatch.spice` | series matching inductor, L = 0.4 nH with Q = 12 at 10 GHz (2.09 ohm in series), outside the core |
 | `sp4t_driver` | `cells/sp4t_driver.sch` (xschem) | twelve inverters, one per gate |
 | `sp4t_sequencer` | `rtl/sp4t_sequencer.sv` | synchronisers and break-before-make decode, synthesised to 45 SG13G2 cells (674 transistors) |
@@ -72,32 +154,46 @@ planted faults that come with those parts.
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Yosys, Icarus Verilog, tclsh
-with tcllib, and `signoff`, the sign-off command of the machine. Only a last line of `SIGNOFF PASS`
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python
+module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`), Yosys, Icarus Verilog, tclsh with
+tcllib, and `signoff`, the sign-off command of the machine. Only a last line of `SIGNOFF PASS`
 from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which is where the design stands today.
+`signoff/pending`, which is where the design stands today: the core's own configuration ends in
+`SIGNOFF PASS` and the whole switch's in `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists, the sequencer and the bench stimuli, then runs the typical benches |
-| `make test` | runs the tcltest suite and the sequencer's Icarus bench, then `signoff run` on each configuration in `signoff/` |
-
-`make iip3` runs the two-tone IIP3 bench at typical on its own.
+| `make` | builds the netlists, the sequencer, the bench stimuli, the layout and its extraction, then runs the typical benches |
+| `make test` | runs the tcltest suite and the sequencer's Icarus bench, then `signoff run` on each configuration in `signoff/`, then our own layout rules |
+| `make layout`, `make extracted` | draws the core into `build/gds/sp4t_core.gds`, and extracts it with its fingers merged |
+| `make layout-png` | renders `doc/sp4t_core_layout.png` |
+| `make iip3` | the two-tone IIP3 bench at typical on its own |
+| `make ground` | `sparam` at tt with 0 to 100 pH of shared ground inductance |
+| `make crossings` | `sparam`, `p1db_schematic` and `switching` at five crossings of the ranges (`studies/waspfourthrow.toml`) |
+| `make currents` | the channel and junction currents of the off devices at 9 and 14 dBm, at tt and ff_hot |
 
 ## Bench run times
 
-Wall time of one run of each bench in that CI run, with up to eight runs in parallel on eight cores
-and one ngspice thread a run. The sign-off part took 25 minutes and the whole of `.ci/run` about 27.
+Wall time of one run of each bench in the CI run of commit ba1de27, with up to eight runs in
+parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took 8.3 minutes
+and 42 CPU-minutes, so a machine with two cores should finish it in about 25 minutes (an estimate, not run).
 
 | bench | one run | runs in CI |
 |---|---|---|
-| sparam | 1 s | 5 corners, and 5 more for the planted fault |
-| p1db_schematic | 32 to 37 s | 5 corners |
-| p1db | 32 s | tt |
-| iip3 | 6 to 8 s | 5 corners |
-| switching | 12 to 13 min, 21 min at ss_cold | 5 corners and 5 mismatch samples |
-| function | 6 min | tt |
-| idle | 3 min | tt |
+| sparam | 1 s | 5 corners, and 5 more for the planted driver fault |
+| core_sparam | 1 s | 5 corners |
+| p1db_schematic | 61 to 77 s | 5 corners |
+| p1db | 72 s | tt |
+| iip3 | 10 to 12 s | 5 corners |
+| switching | 154 to 166 s | 5 corners and 5 mismatch samples |
+| function | 358 s | tt |
+| idle | 22 s | tt |
+| DRC, LVS and extraction of the core | 7 s, 2 s and 2 s | once, and LVS again for the planted layout fault |
+| tcltest suite | 45 s | once |
 
-The switching runs set the total. On a machine with two cores the same run would take roughly
-three times as long.
+`switching` runs at a 2.5 GHz carrier with a 10 ps step, where it ran at 10 GHz with a 2.5 ps
+step before. At ss_cold and tt its settling came out within one carrier period (0.4 ns) of the
+10 GHz run and its break-before-make within 0.14 ns. At 2.5 GHz a throw whose shunts stay off
+reads about 39 dB below the selected one (an estimate, not simulated), more than the 30 dB that
+the route check asks of an unselected throw. The check therefore catches wrong series routes and
+overlaps but no longer a shunt left off. The isolation rows of `sparam` cover the shunts.
