@@ -126,14 +126,15 @@ what was done about each.
        return to the ground beside that throw, and a continuous TopMetal2 ground runs between
        the arms. The README states the ground that the isolation figures assume.
      - ``make ground`` (``sparam`` at tt with 0 to 100 pH of shared ground inductance),
-       recorded in the README.
+       recorded in the README. On the extracted core 35 dB at 10 GHz holds up to about 13 pH
+       of shared inductance.
    * - DR12
      - medium
      - The crossings of the specification's ranges were not run. Slow transistors with
        best-case resistors at 85 C gave more loss than any corner of the lock, and fast
        transistors at 85 C and 1.08 V less P1dB than ff_hot.
      - ``make crossings`` runs ``sparam``, ``p1db_schematic`` and ``switching`` at five
-       crossings.
+       crossings. Every row holds at each of them, and none was kept as a row of its own.
      - ``doc/crossings.rst``
    * - DR13
      - medium
@@ -146,8 +147,8 @@ what was done about each.
      - low
      - This table said that the shunts are twice the series width, while the arms hold
        70 um series and 72 or 80 um shunts.
-     - The record follows the cells. The extracted core gives ISO10_SSHOT dB at 10 GHz and
-       ISO6_SSHOT dB at 6 GHz at ss_hot, against 35 and 45 dB, so the present sizes stand and
+     - The record follows the cells. The extracted core gives 42.7 dB at 10 GHz and
+       47.1 dB at 6 GHz at ss_hot (no substrate coupling), against 35 and 45 dB, so the present sizes stand and
        keep the loss and the throw capacitance low. The 80 um output shunts of rf1 and rf4
        were sized for 150 um lines. The drawn lines are 42 to 43 um on every arm, and the
        wider shunt is worth 0.45 dB of isolation on those throws.
