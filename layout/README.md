@@ -59,6 +59,8 @@ common port.
 ## Extraction
 
 signoff extracts the layout flat, finger by finger, and writes each arm finger as
-`sg13_lv_nmos ... w=8.75u l=0.13u pre_layout=0 rfmode=1` (9 um and 10 um for the shunt fingers),
-so the benches simulate the kit's RF card on the drawn devices. The extraction carries
-capacitance only, with no substrate coupling, so it flatters isolation.
+`sg13_lv_nmos ... w=8.75u l=0.13u pre_layout=0 rfmode=1` (9 um and 10 um for the shunt fingers).
+`make extracted` takes that netlist from `magic_extraction.toml` and joins the fingers of each
+device into one instance with ng = 8 (`scripts/merge_fingers.tcl`), which the sign-off
+configurations simulate. The extraction carries capacitance only, with no substrate coupling,
+so it flatters isolation.
