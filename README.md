@@ -22,7 +22,7 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
 
 Each figure is the worst over the five corners of the lock unless a corner is named. The
 extracted column is from the `signoff run` of both configurations that `.ci/run` made on a
-clean clone of commit ba1de27, with `sp4t_core` drawn and extracted in every deck that
+clean clone of commit 410ad64, with `sp4t_core` drawn and extracted in every deck that
 instantiates it. The schematic column is from `signoff sim signoff/waspfourthrow.toml sparam
 p1db iip3 switching idle --schematic` on commit 7ece17a, whose arms carry no estimated wire
 loads since the core is drawn, so it flatters loss and return loss. The driver, the sequencer
@@ -174,19 +174,19 @@ from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed i
 
 ## Bench run times
 
-Wall time of one run of each bench in the CI run of commit ba1de27, with up to eight runs in
-parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took 8.3 minutes
+Wall time of one run of each bench in the CI run of commit 410ad64, with up to eight runs in
+parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took 8.2 minutes
 and 42 CPU-minutes, so a machine with two cores should finish it in about 25 minutes (an estimate, not run).
 
 | bench | one run | runs in CI |
 |---|---|---|
 | sparam | 1 s | 5 corners, and 5 more for the planted driver fault |
 | core_sparam | 1 s | 5 corners |
-| p1db_schematic | 61 to 77 s | 5 corners |
-| p1db | 72 s | tt |
-| iip3 | 10 to 12 s | 5 corners |
-| switching | 154 to 166 s | 5 corners and 5 mismatch samples |
-| function | 358 s | tt |
+| p1db_schematic | 58 to 66 s | 5 corners |
+| p1db | 65 s | tt |
+| iip3 | 9 to 13 s | 5 corners |
+| switching | 150 to 172 s | 5 corners and 5 mismatch samples |
+| function | 351 s | tt |
 | idle | 22 s | tt |
 | DRC, LVS and extraction of the core | 7 s, 2 s and 2 s | once, and LVS again for the planted layout fault |
 | tcltest suite | 45 s | once |
