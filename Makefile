@@ -56,7 +56,7 @@ typical: netlists extracted
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists layout extracted
+signoff: netlists extracted
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \
@@ -77,15 +77,15 @@ CROSSING_CORNERS = ff_low_hot,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold
 CROSSING_BENCHES = sparam p1db_schematic switching
 
 ground: netlists extracted
-	$(SIGNOFF) sim signoff/waspfourthrow.toml sparam --corner tt \
+	set -o pipefail; $(SIGNOFF) sim signoff/waspfourthrow.toml sparam --corner tt \
 	  --at ground_inductance=$(GROUND_INDUCTANCES) --out build/ground | tee build/ground.log
 
 crossings: netlists extracted
-	$(SIGNOFF) sim studies/waspfourthrow.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	set -o pipefail; $(SIGNOFF) sim studies/waspfourthrow.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 currents: netlists
-	$(SIGNOFF) sim studies/waspfourthrow.toml p1db_currents --corner tt,ff_hot \
+	set -o pipefail; $(SIGNOFF) sim studies/waspfourthrow.toml p1db_currents --corner tt,ff_hot \
 	  --out build/currents | tee build/currents.log
 
 clean:
