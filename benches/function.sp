@@ -7,21 +7,12 @@ waspfourthrow function bench: every control sequence at a 1 GHz carrier
 * supplies, controls and stop time
 .include ../build/benches/function.inc
 
-* control buffers
-* The kit's buffers give the controls real edges. They run from their own supply vbench, so
-* that vdd carries the current of the switch alone.
-xbuffer_clock clk clock_source vbench 0 sg13g2_buf_2
-xbuffer_enable en enable_source vbench 0 sg13g2_buf_1
-xbuffer_select0 sel0 select0_source vbench 0 sg13g2_buf_1
-xbuffer_select1 sel1 select1_source vbench 0 sg13g2_buf_1
+* control buffers and throw loads
+.include whole_circuit.inc
 
-* carrier and ports
+* carrier and common port
 vsource vs 0 dc 0 sin(0 0.2 1e9)
 rsource vs rfc 50
-rload1 rf1 0 50
-rload2 rf2 0 50
-rload3 rf3 0 50
-rload4 rf4 0 50
 
 * KLU as in switching, about 5% faster than the default solver at tt
 .option klu

@@ -7,23 +7,14 @@ waspfourthrow switching bench: enable and one transition into each throw, 2.5 GH
 * supplies, controls and stop time
 .include ../build/benches/switching.inc
 
-* control buffers
-* The kit's buffers give the controls real edges. They run from their own supply vbench, so
-* that vdd carries the current of the switch alone.
-xbuffer_clock clk clock_source vbench 0 sg13g2_buf_2
-xbuffer_enable en enable_source vbench 0 sg13g2_buf_1
-xbuffer_select0 sel0 select0_source vbench 0 sg13g2_buf_1
-xbuffer_select1 sel1 select1_source vbench 0 sg13g2_buf_1
+* control buffers and throw loads
+.include whole_circuit.inc
 
-* carrier and ports
+* carrier and common port
 * The carrier is 2.5 GHz rather than 10 GHz to allow a four times longer step. The settling
 * figures at ss_cold and tt came out within one carrier period (0.4 ns) of a 10 GHz run.
 vsource vs 0 dc 0 sin(0 0.2 2.5e9)
 rsource vs rfc 50
-rload1 rf1 0 50
-rload2 rf2 0 50
-rload3 rf3 0 50
-rload4 rf4 0 50
 
 * At ss_cold the default solver spends a third of the run factoring this matrix, and KLU
 * takes the same steps there in about 40% less time.
