@@ -121,3 +121,12 @@ Space beside a wide Metal1 line
   output shunt. The 80 um shunts of rf1 and rf4 leave 0.71 um there. Fix: the bias
   resistor sits 0.05 um higher, which leaves 0.26 um. Run: ``.ci/run`` on a clean clone,
   then ``make layout-rules`` and ``signoff run signoff/sp4t_core.toml``.
+
+Return loss after extraction
+  Symptom: return loss at the common port fell from 20.8 dB on the schematic to 13.6 dB on
+  the extracted core at tt, still above the 10 dB of the specification. Cause: the drawn
+  core adds 86 fF at the common node and 58 to 60 fF at each throw, which the 0.4 nH
+  inductor was not tuned for. Fix: none. Retuning the inductor to 0.3, 0.35, 0.45 and
+  0.5 nH (its series loss scaled for Q = 12) gave 12.9 to 13.6 dB, no better than 0.4 nH,
+  so it stays. Run: ``sparam`` at tt, ss_hot and ff_cold on the merged extraction, one run
+  for each inductor value, in a scratch configuration.
