@@ -28,6 +28,7 @@ include mk/layout.mk
 include mk/extraction.mk
 include mk/layout_rules.mk
 include mk/bulk.mk
+include mk/plots.mk
 
 # The core netlist carries its arms, so that the block that is drawn is one file.
 build/spice/sp4t_core.spice: cells/sp4t_core.spice $(ARMS:%=build/spice/%.spice)
