@@ -82,8 +82,8 @@ test is not built yet, the table says so and names the stage that brings it.
        their node swings to about twice their threshold, worst at ff_hot. The three off series
        devices at ``com`` open first, then the off shunts of the selected throw, and the
        junctions carry about 1% of the diverted current at compression (DR15).
-     - ``p1db_schematic`` at every corner, and ``make currents``. The comparison run of the
-       bulk-body document comes with that document.
+     - ``p1db_schematic`` at every corner, ``make currents``, and ``make bulk``, whose bodies
+       floated through 20 kOhm gain only 0.2 to 0.3 dB of P1dB (``doc/bulk_bodies.rst``).
    * - DR9
      - low
      - The plan said a floating gate halves an off device's coupling, and some budget lines
@@ -164,7 +164,8 @@ what was done about each.
        threshold. At 14 dBm the channels carry 18.2 mA and the junctions 4.4 mA, so the
        junctions join in only well past compression. DR8 names the right mechanism, and the
        off series devices at the common node come first.
-     - ``make currents`` (``benches/p1db_currents.sp`` at tt and ff_hot, 9 and 14 dBm)
+     - ``make currents`` (``benches/p1db_currents.sp`` at tt and ff_hot, 9 and 14 dBm), and
+       ``make bulk`` for what floating the bodies would change (``doc/bulk_bodies.rst``)
 
 One statement of the plan was found loose while building the logic. A torn ``sel`` code can
 turn the shunts of a third throw off for up to two clock edges, not one, because the torn
