@@ -1,0 +1,9 @@
+# timing repair on the built tree
+
+# The SDC sets propagated clocks once the tree is built.
+set ::clock_tree_built 1
+read_sdc $::env(SEQUENCER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

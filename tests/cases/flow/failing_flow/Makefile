@@ -1,0 +1,3 @@
+# deliberately failing stand-in for the flow Makefile
+all:
+	@echo "stand-in flow: failing on purpose" >&2; exit 2
