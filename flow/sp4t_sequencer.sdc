@@ -20,19 +20,21 @@ set_load 0.05 [all_outputs]
 
 # Asynchronous inputs
 # sel and en come from outside with no relation to clk. Only the first synchroniser stage samples
-# them, and the second stage absorbs a metastable sample, so their hold checks are removed. The
-# max delay of 1 ns bounds the skew between the two sel bits well below one period, so that a
-# torn code lasts one sample at most, and it keeps the input path out of the settling budget.
+# them, and the second stage gives a metastable first stage a period to settle, so their hold
+# checks are removed. The max delay of 1 ns keeps the skew between the two sel bits well below one
+# period, so that a torn code lasts one sample at most, and keeps the input path small against
+# the settling budget.
 set asynchronous_inputs [get_ports {sel[*] en}]
 set_input_delay 0.0 -clock clk $asynchronous_inputs
 set_max_delay 1.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # en low is also the asynchronous clear of the enable path and the output registers. Its release
-# needs no recovery or removal margin, because at that moment every cleared register except the
-# first stage has 0 on its D input (en_meta or en_now is still low), which equals its reset value.
-# The max delay above applies to the clear too, so en low turns the switch off within about 1 ns
-# with or without a clock.
+# needs no recovery or removal margin, because at that moment every cleared register other than
+# a first synchroniser stage has its reset value on its D input. Its D comes from a register that
+# is still cleared, or from the decode, which is 0 while en_now is low. The max delay above
+# applies to the clear too, so en low turns the switch off within about 1 ns, with or without a
+# clock.
 
 # Outputs
 # The controls feed the analog gate drivers, not a register. A change of throw puts one clock
