@@ -6,6 +6,8 @@ namespace eval ::flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable platform ihp-sg13g2
     variable design sp4t_sequencer
+
+    # the Liberty of CORNERS in flow/config.mk
     variable corners {
         slow sg13g2_stdcell_slow_1p08V_125C.lib
         fast sg13g2_stdcell_fast_1p32V_m40C.lib
