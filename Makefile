@@ -27,6 +27,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/extraction.mk
 include mk/layout_rules.mk
+include mk/flow.mk
 include mk/bulk.mk
 include mk/plots.mk
 
