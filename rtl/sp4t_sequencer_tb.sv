@@ -1,4 +1,4 @@
-// Self-checking Icarus bench of sp4t_sequencer.
+// Self-checking Icarus bench of sp4t_sequencer driving the switch model
 `timescale 1ns/1ps
 
 module sp4t_sequencer_tb;
@@ -7,12 +7,14 @@ module sp4t_sequencer_tb;
   logic       en = 1'b0;
   logic [1:0] sel = 2'bxx;
   wire  [3:0] ser_b, shu_b;
+  int         route;
 
   int failures = 0;
-  int unknown_outputs = 0;
   int checks = 0;
+  int route_checks = 0;
 
   sp4t_sequencer dut (.*);
+  sp4t_switch_model switch_model (.ser_b, .shu_b, .route);
 
   always #2 clk = ~clk;
 
@@ -51,7 +53,7 @@ module sp4t_sequencer_tb;
   function automatic void fail(input string message);
     failures++;
     if (failures <= 20)
-      $display("FAIL %0t ps: %s (ser_b=%b shu_b=%b)", $time, message, ser_b, shu_b);
+      $display("FAIL %0.3f ns: %s (ser_b=%b shu_b=%b)", $realtime, message, ser_b, shu_b);
   endfunction
 
   // per-cycle checks
@@ -66,10 +68,8 @@ module sp4t_sequencer_tb;
     checks++;
 
     if (unknown(ser_b, shu_b)) begin
-      if (!en || !unknown(model_series, model_shunt)) begin
-        unknown_outputs++;
+      if (!en || !unknown(model_series, model_shunt))
         fail("unknown output");
-      end
     end else begin
       if (!unknown(model_series, model_shunt) &&
           (ser_b !== ~model_series || shu_b !== model_shunt))
@@ -96,10 +96,28 @@ module sp4t_sequencer_tb;
   // reset whenever en falls
   always @(negedge en) begin
     #0.05;
-    if (!en && (ser_b !== 4'b1111 || shu_b !== 4'b0000)) begin
-      if (unknown(ser_b, shu_b))
-        unknown_outputs++;
+    if (!en && (ser_b !== 4'b1111 || shu_b !== 4'b0000))
       fail("en low did not clear the outputs");
+  end
+
+  // route through the switch model
+  // Once the inputs have been still for the specification's settling limit of 25 ns, the model
+  // must route the selected throw, or none while en is low.
+  localparam realtime settle_ns = 25.0;
+  realtime last_input_ns = 0.0;
+
+  always @(sel or en)
+    last_input_ns = $realtime;
+
+  always @(negedge clk) begin
+    int expected;
+    if (switch_model.armed && $realtime - last_input_ns >= settle_ns) begin
+      route_checks++;
+      if (en === 1'b1 && $isunknown(sel))
+        fail("sel unknown while en is high");
+      expected = en === 1'b1 ? int'(sel) : switch_model.ROUTE_NONE;
+      if (route != expected)
+        fail($sformatf("route %0d, expected %0d", route, expected));
     end
   end
 
@@ -185,10 +203,14 @@ module sp4t_sequencer_tb;
   logic       en_meta, en_now, en_prev;
   logic [3:0] series, shunt;
 
+  // A deposited output state can hold two series controls on until the next edge, which no
+  // reachable state does, so the model's checks pause until the deposit is corrected.
   task deposit(input logic outputs_only, input logic [1:0] throw);
     settle_on(throw);
     @(negedge clk);
     #0.5;
+    switch_model.arm(1'b0);
+    last_input_ns = $realtime;
     {meta, now, previous, en_meta, en_now, en_prev, series, shunt} = $urandom;
     if (outputs_only) begin
       meta = throw;
@@ -222,6 +244,8 @@ module sp4t_sequencer_tb;
     fresh_state = 1'b1;
     repeat (outputs_only ? 2 : 4) @(posedge clk);
     #1 expect_settled(throw, $sformatf("deposit %0s on %0d", outputs_only ? "outputs" : "all", throw));
+    repeat (2) @(posedge clk);
+    switch_model.arm(1'b1);
   endtask
 
   // select edge at a given phase, bits skewed
@@ -285,6 +309,33 @@ module sp4t_sequencer_tb;
       if ($urandom % 20 == 0) begin
         en = 1'b0;
         #((100 + $urandom % 9000) * 1ps);
+        if (now_ps() % 2000 == 0)
+          #1ps;
+        en = 1'b1;
+      end else begin
+        next = $urandom;
+        skew_ps = $urandom % 300;
+        if ((now_ps() + skew_ps) % 2000 == 0)
+          skew_ps++;
+        sel[0] = next[0];
+        #(skew_ps * 1ps) sel[1] = next[1];
+      end
+    end
+  endtask
+
+  // Slower random events, often long enough apart for the route to settle. en falls for 0.1 to
+  // 40 ns, so for fewer clock edges than the synchroniser depth as often as for more.
+  task automatic random_events(input int count);
+    int wait_ps, skew_ps;
+    logic [1:0] next;
+    for (int k = 0; k < count; k++) begin
+      wait_ps = 100 + $urandom % 40000;
+      if ((now_ps() + wait_ps) % 2000 == 0)
+        wait_ps++;
+      #(wait_ps * 1ps);
+      if ($urandom % 8 == 0) begin
+        en = 1'b0;
+        #((100 + $urandom % 40000) * 1ps);
         if (now_ps() % 2000 == 0)
           #1ps;
         en = 1'b1;
@@ -380,14 +431,25 @@ module sp4t_sequencer_tb;
     settle_on(0);
     random_edges(3000);
 
+    settle_on(2);
+    random_events(3000);
+
     en = 1'b0;
     sel = 2'bxx;
     repeat (4) after_edge(1);
     expect_outputs(4'b1111, 4'b0000, "en low at the end, sel unknown");
 
+    // switch model results
+    failures += switch_model.overlaps + switch_model.short_gaps;
+    checks += route_checks + switch_model.gaps;
+    if (switch_model.gaps == 0)
+      fail("no break-before-make gap was measured");
+
     $display("checks = %0d", checks);
+    $display("route_checks = %0d", route_checks);
+    $display("break_before_make_transitions = %0d", switch_model.gaps);
+    $display("least_break_before_make_ns = %.4f", switch_model.least_gap_ns);
     $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 
