@@ -65,7 +65,7 @@ signoff: netlists extracted
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
-test: tcltest sequencer-sim signoff layout-rules
+test: tcltest signoff layout-rules
 
 iip3: netlists extracted
 	$(SIGNOFF) sim signoff/waspfourthrow.toml iip3 --corner tt

@@ -1,4 +1,4 @@
-# sp4t_sequencer: gate netlist on the kit's cells, and its Icarus bench
+# sp4t_sequencer: gate netlist on the kit's cells, and its Icarus benches
 
 YOSYS ?= yosys
 TCLSH ?= tclsh
@@ -41,10 +41,7 @@ build/spice/sp4t_sequencer.spice: $(SEQUENCER_GATES) scripts/verilog_to_spice.tc
 	$(TCLSH) scripts/verilog_to_spice.tcl -cells $(SEQUENCER_CELLS) \
 		-bus-base ser_b=1 -bus-base shu_b=1 -o $@ $(SEQUENCER_GATES)
 
-sequencer-sim: rtl/sp4t_sequencer.sv rtl/sp4t_sequencer_tb.sv
-	mkdir -p build/seq
-	$(IVERILOG) -g2012 -o build/seq/sp4t_sequencer_tb.vvp rtl/sp4t_sequencer_tb.sv rtl/sp4t_sequencer.sv
-	cd build/seq && $(VVP) -n sp4t_sequencer_tb.vvp > sp4t_sequencer_tb.log
-	cat build/seq/sp4t_sequencer_tb.log
-	grep -qx 'failures = 0' build/seq/sp4t_sequencer_tb.log
-	grep -qx 'unknown_outputs = 0' build/seq/sp4t_sequencer_tb.log
+# Sign-off runs the same script as its logic bench. The switch model needs the model's
+# parameters at typical.
+sequencer-sim: $(wildcard rtl/*.sv) scripts/logic.tcl
+	$(TCLSH) scripts/logic.tcl -out build/seq -parameters model/parameters_tt.txt
