@@ -130,4 +130,17 @@ foreach {name words} {
     } -result {1 1 0}
 }
 
+# Tools
+
+foreach {variable words} {IVERILOG {a compile} VVP {a simulation}} {
+    test tool-[string tolower $variable] "$words that exits with an error fails" -setup {
+        set ::env($variable) false
+    } -body {
+        lassign [run_logic parameters_typical] code output
+        list $code [regexp {exited with status 1} $output] [regexp -line {^failures = } $output]
+    } -cleanup {
+        unset ::env($variable)
+    } -result {1 1 0}
+}
+
 cleanupTests
