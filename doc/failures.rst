@@ -130,3 +130,30 @@ Return loss after extraction
   0.5 nH (its series loss scaled for Q = 12) gave 12.9 to 13.6 dB, no better than 0.4 nH,
   so it stays. Run: ``sparam`` at tt, ss_hot and ff_cold on the merged extraction, one run
   for each inductor value, in a scratch configuration.
+
+Flow's power grid too wide for the core
+  Symptom: the sequencer's first flow run stopped at the floorplan's power grid with
+  PDN-0185, "insufficient width (50.88 um) to add straps on layer TopMetal1". Cause: the
+  platform's grid puts its TopMetal1 and TopMetal2 straps 75.6 um apart from 13.6 um in,
+  which needs a core about 54 um wide, and 40% utilisation gave 51 um. Fix:
+  ``CORE_UTILIZATION = 30`` (a 58.6 um core in a 94.3 um die). Run: ``make flow`` in a
+  trial folder under ``build/flow``.
+
+Flow configuration with an empty folder
+  Symptom: the flow stopped before synthesis with no rule to make ``//rtl/sp4t_sequencer.sv``.
+  Cause: the flow reads ``flow/config.mk`` before it sets ``DESIGN_DIR``, so a ``:=`` on that
+  variable expanded to nothing. Fix: the configuration finds its folder from
+  ``DESIGN_CONFIG``. Run: the same trial.
+
+Unknown outputs with ``en`` high at power-up
+  Symptom: the reset test counted 28 unknown output samples when ``en`` was high from
+  power-up, the last after the third clock edge. With ``en`` rising before the first clock
+  edge, or with ``sel`` first valid as ``en`` rises, three shunt controls were unknown for one
+  cycle after the third edge, with every series device off. Cause: the ``sel`` registers
+  and the output registers have no reset, and ``en`` clears the output registers only while
+  it is low, so they hold their power-up states until the samples have passed through.
+  Fix: the power-up protocol in the datasheet (``en`` low as the supply comes up, and ``sel``
+  valid for at least one rising clock edge before ``en`` rises), which the reset test
+  checks. The three cases outside it stay in the test as printed notes. The RTL is
+  unchanged, because no decode without a reset input can make power-up with ``en`` high
+  safe. Run: ``logic``.
