@@ -24,9 +24,9 @@ test is not built yet, the table says so and names the stage that brings it.
        synchronised samples of ``sel`` and ``en``.
      - ``function`` bench (power-up with enable high, enable on each select including 0,
        enable pulse mid-change, consecutive selects, a to b to a) and the Icarus bench
-       ``rtl/sp4t_sequencer_tb.sv`` from random register states. The Icarus bench runs in
-       ``make test``; its sign-off rows (``logic_bench``, ``logic_reset``) come with the
-       logic stage and are pending.
+       ``rtl/sp4t_sequencer_tb.sv`` from random register states, around a behavioural model
+       of the switch, and the reset test ``rtl/sp4t_sequencer_reset_tb.sv``. Both run in the
+       ``logic`` bench of sign-off (rows ``logic_bench`` and ``logic_reset``).
    * - DR2
      - medium
      - ``sel`` sampled by one flop tears a 01 to 10 change into 11 or 00 for a sample and
@@ -34,8 +34,8 @@ test is not built yet, the table says so and names the stage that brings it.
      - Two-stage synchroniser on both ``sel`` bits and on ``en``. A torn code lasts one
        sample and can never turn a series device on.
      - ``function`` bench with select edges 0.05 ns after and before a clock edge; the Icarus
-       bench sweeps the select edge across the period with bit skew. The flow's SDC comes
-       with the flow stage.
+       bench sweeps the select edge across the period with bit skew. The flow's SDC
+       (``flow/sp4t_sequencer.sdc``) declares both inputs asynchronous, and ``flow`` times it.
    * - DR3
      - medium
      - Enable settling came to 24.3 to 24.9 ns at ss_cold with 10 kOhm gate resistors and an
@@ -171,3 +171,12 @@ One statement of the plan was found loose while building the logic. A torn ``sel
 turn the shunts of a third throw off for up to two clock edges, not one, because the torn
 sample takes part in two consecutive sample pairs. It still never turns a series device on,
 and the Icarus bench allows the two edges.
+
+The reset test found a second one. The plan says that any register state is corrected within
+two edges. That holds once the synchroniser carries valid samples, but from unknown registers
+with ``en`` high the outputs stay unknown until the fourth clock edge, so random series
+devices could be on together for that long at power-up. The RTL is unchanged, because no
+decode without a reset input can prevent it, and the datasheet carries a power-up protocol
+instead: ``en`` low while the supply comes up, and ``sel`` valid for at least one rising clock
+edge before ``en`` rises. The reset test in ``logic`` checks the protocol and prints the three
+cases outside it as notes.
