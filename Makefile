@@ -27,6 +27,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/extraction.mk
 include mk/layout_rules.mk
+include mk/model.mk
 
 # The core netlist carries its arms, so that the block that is drawn is one file.
 build/spice/sp4t_core.spice: cells/sp4t_core.spice $(ARMS:%=build/spice/%.spice)

@@ -1,0 +1,128 @@
+// One arm of sp4t_core as admittances that follow their gates
+
+`include "disciplines.vams"
+
+module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
+    inout com, rf, g_ser, g_shi, g_sho, vss;
+    electrical com, rf, g_ser, g_shi, g_sho, vss;
+    electrical gate_ser, gate_shi, gate_sho;
+
+    // gate drive
+    parameter real supply_voltage = 1.2 from (0:inf);                 // V, gate of an on device
+    parameter real threshold_voltage = 0.35 from (0:inf);             // V
+    parameter real threshold_slope = 0.05 from (0:inf);               // V per e-fold below threshold
+    parameter real gate_resistance = 7e3 from (0:inf);                // ohm, rhigh to each gate
+    parameter real series_gate_time_constant = 1e-9 from (0:inf);     // s
+    parameter real inner_shunt_gate_time_constant = 1e-9 from (0:inf);
+    parameter real output_shunt_gate_time_constant = 1e-9 from (0:inf);
+
+    // series device, com to rf
+    parameter real series_on_resistance = 12 from (0:inf);            // ohm
+    parameter real series_on_capacitance = 0;                         // F
+    parameter real series_off_conductance = 0;                        // S
+    parameter real series_off_capacitance = 50e-15;                   // F
+
+    // series junctions to substrate, at com and at rf
+    parameter real series_common_on_conductance = 0;                  // S
+    parameter real series_common_on_capacitance = 0;                  // F
+    parameter real series_common_off_conductance = 0;
+    parameter real series_common_off_capacitance = 0;
+    parameter real series_throw_on_conductance = 0;
+    parameter real series_throw_on_capacitance = 0;
+    parameter real series_throw_off_conductance = 0;
+    parameter real series_throw_off_capacitance = 0;
+
+    // shunt devices, rf to vss, junctions included
+    parameter real inner_shunt_on_resistance = 12 from (0:inf);       // ohm
+    parameter real inner_shunt_on_capacitance = 0;                    // F
+    parameter real inner_shunt_off_conductance = 0;                   // S
+    parameter real inner_shunt_off_capacitance = 50e-15;              // F
+    parameter real output_shunt_on_resistance = 12 from (0:inf);
+    parameter real output_shunt_on_capacitance = 0;
+    parameter real output_shunt_off_conductance = 0;
+    parameter real output_shunt_off_capacitance = 50e-15;
+
+    // wiring and throw bias
+    parameter real coupling_capacitance = 0;                          // F, com to rf
+    parameter real line_capacitance = 0;                              // F, rf to vss
+    parameter real bias_conductance = 0;                              // S, rf to vss
+    parameter real bias_capacitance = 0;                              // F, rf to vss
+
+    real on_ser, on_shi, on_sho;
+    real g_series, c_series, g_common, c_common, g_throw, c_throw;
+    real g_inner, c_inner, g_output, c_output;
+
+    // ln(1 + e^x), written so that it cannot overflow
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 40)
+                softplus = x;
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    // Share of the on state at a gate voltage: zero at 0 V and one at the supply, exponential
+    // below threshold and linear above it, as a MOS channel's conductance.
+    analog function real on_share;
+        input vgate, vt, slope, vsupply;
+        real vgate, vt, slope, vsupply;
+        real bottom;
+        begin
+            bottom = softplus(-vt / slope);
+            on_share = (softplus((vgate - vt) / slope) - bottom)
+                / (softplus((vsupply - vt) / slope) - bottom);
+        end
+    endfunction
+
+    // Each value runs from its off value to its on value as the gate turns on.
+    analog function real between;
+        input off_value, on_value, share;
+        real off_value, on_value, share;
+        begin
+            between = off_value + (on_value - off_value) * share;
+        end
+    endfunction
+
+    analog begin
+        // gates, each an RC from its control input
+        I(g_ser, gate_ser) <+ V(g_ser, gate_ser) / gate_resistance;
+        I(gate_ser, vss) <+ ddt(series_gate_time_constant / gate_resistance * V(gate_ser, vss));
+        I(g_shi, gate_shi) <+ V(g_shi, gate_shi) / gate_resistance;
+        I(gate_shi, vss) <+ ddt(inner_shunt_gate_time_constant / gate_resistance * V(gate_shi, vss));
+        I(g_sho, gate_sho) <+ V(g_sho, gate_sho) / gate_resistance;
+        I(gate_sho, vss) <+ ddt(output_shunt_gate_time_constant / gate_resistance * V(gate_sho, vss));
+
+        on_ser = on_share(V(gate_ser, vss), threshold_voltage, threshold_slope, supply_voltage);
+        on_shi = on_share(V(gate_shi, vss), threshold_voltage, threshold_slope, supply_voltage);
+        on_sho = on_share(V(gate_sho, vss), threshold_voltage, threshold_slope, supply_voltage);
+
+        // series device
+        g_series = between(series_off_conductance, 1 / series_on_resistance, on_ser);
+        c_series = between(series_off_capacitance, series_on_capacitance, on_ser);
+        I(com, rf) <+ g_series * V(com, rf) + ddt(c_series * V(com, rf));
+
+        g_common = between(series_common_off_conductance, series_common_on_conductance, on_ser);
+        c_common = between(series_common_off_capacitance, series_common_on_capacitance, on_ser);
+        I(com, vss) <+ g_common * V(com, vss) + ddt(c_common * V(com, vss));
+
+        g_throw = between(series_throw_off_conductance, series_throw_on_conductance, on_ser);
+        c_throw = between(series_throw_off_capacitance, series_throw_on_capacitance, on_ser);
+        I(rf, vss) <+ g_throw * V(rf, vss) + ddt(c_throw * V(rf, vss));
+
+        // shunts
+        g_inner = between(inner_shunt_off_conductance, 1 / inner_shunt_on_resistance, on_shi);
+        c_inner = between(inner_shunt_off_capacitance, inner_shunt_on_capacitance, on_shi);
+        I(rf, vss) <+ g_inner * V(rf, vss) + ddt(c_inner * V(rf, vss));
+
+        g_output = between(output_shunt_off_conductance, 1 / output_shunt_on_resistance, on_sho);
+        c_output = between(output_shunt_off_capacitance, output_shunt_on_capacitance, on_sho);
+        I(rf, vss) <+ g_output * V(rf, vss) + ddt(c_output * V(rf, vss));
+
+        // wiring and bias
+        I(com, rf) <+ ddt(coupling_capacitance * V(com, rf));
+        I(rf, vss) <+ bias_conductance * V(rf, vss) + ddt((line_capacitance + bias_capacitance) * V(rf, vss));
+    end
+endmodule

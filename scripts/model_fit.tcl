@@ -1,0 +1,930 @@
+# Verilog-A arm model of sp4t_core: block simulations, fit, and the model against the extraction
+
+source [file join [file dirname [file normalize [info script]]] wavedata.tcl]
+
+namespace eval ::model {
+    variable pi 3.14159265358979323846
+    variable frequency 10e9
+    variable roles {ser shi sho}
+    variable role_names {ser series shi inner_shunt sho output_shunt}
+    variable states {on off}
+    variable selections {1 2 3 4}
+
+    # Bands of the long record, in Hz
+    variable bands {
+        0.1_2ghz 0.1e9 2e9
+        2_6ghz 2e9 6e9
+        6_12ghz 6e9 12e9
+        12_20ghz 12e9 20e9
+    }
+}
+
+# SPICE numbers
+
+proc ::model::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
+    if {![regexp -nocase $pattern $text -> mantissa suffix]} {
+        error "not a number: \"$text\""
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Extracted netlist
+
+proc ::model::read_core {path {cell sp4t_core}} {
+    if {![file readable $path]} {
+        error "$path: cannot read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # continuation lines
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path: continuation before any line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set core [dict create pins {} devices {} resistors {} capacitors {}]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] eq $cell} {
+                if {$found} {
+                    error "$path: $cell defined twice"
+                }
+                set inside 1
+                set found 1
+                dict set core pins [lrange $words 2 end]
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        element core $path $line $words
+    }
+    if {!$found} {
+        error "$path: no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$path: $cell has no .ends"
+    }
+    return $core
+}
+
+proc ::model::element {coreName path line words} {
+    upvar 1 $coreName core
+    set name [lindex $words 0]
+    switch -glob -nocase -- $name {
+        X* {
+            set nodes {}
+            set parameters {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    lappend parameters $word
+                } else {
+                    lappend nodes $word
+                }
+            }
+            set kind [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+            if {$kind eq "sg13_lv_nmos" && [llength $nodes] == 4} {
+                lassign $nodes drain gate source body
+                dict lappend core devices [dict create name $name drain $drain gate $gate \
+                        source $source body $body parameters $parameters]
+            } elseif {$kind eq "rhigh" && [llength $nodes] == 3} {
+                lassign $nodes first second body
+                dict lappend core resistors [dict create name $name first $first second $second \
+                        body $body parameters $parameters]
+            } else {
+                error "$path: $name: no model for a $kind with [llength $nodes] nodes"
+            }
+        }
+        C* {
+            if {[llength $words] != 4} {
+                error "$path: garbled capacitor: $line"
+            }
+            lassign $words name first second value
+            dict lappend core capacitors [dict create name $name first $first second $second \
+                    value [spice_number $value]]
+        }
+        R* {
+            # Magic ties each floating piece of wire to ground through 1e15 ohm.
+            if {[llength $words] != 4 || "0" ni [lrange $words 1 2]
+                    || [spice_number [lindex $words 3]] < 1e12} {
+                error "$path: the model has no place for resistor $line"
+            }
+        }
+        default {
+            error "$path: the model has no place for $line"
+        }
+    }
+}
+
+# Arms
+
+# Each device is named by its gate resistor, which leads to one of the core's control pins,
+# and must sit where its role puts it.
+proc ::model::arms {core} {
+    variable roles
+    set pins [dict get $core pins]
+    foreach pin {com rf1 rf2 rf3 rf4 vss} {
+        if {$pin ni $pins} {
+            error "the core has no pin $pin"
+        }
+    }
+
+    set gates {}
+    set arms {}
+    foreach resistor [dict get $core resistors] {
+        set ends [list [dict get $resistor first] [dict get $resistor second]]
+        if {[dict get $resistor body] ne "vss"} {
+            error "resistor [dict get $resistor name] has its body on [dict get $resistor body]"
+        }
+        set pin [lsearch -inline -regexp $ends {^g_(ser|shi|sho)[1-4]$}]
+        if {$pin ne ""} {
+            regexp {^g_(...)(.)$} $pin -> role arm
+            set gate [lindex [lsearch -inline -all -exact -not $ends $pin] 0]
+            if {[dict exists $gates $gate] || [dict exists $arms $arm $role resistor]} {
+                error "gate $gate or control $pin has two resistors"
+            }
+            dict set gates $gate [list $arm $role]
+            dict set arms $arm $role resistor $resistor
+            dict set arms $arm $role pin $pin
+            dict set arms $arm $role gate $gate
+        } elseif {"vss" in $ends} {
+            set node [lindex [lsearch -inline -all -exact -not $ends vss] 0]
+            if {![regexp {^(com|rf[1-4])$} $node]} {
+                error "resistor [dict get $resistor name] from $node to vss is no bias resistor"
+            }
+            if {[dict exists $arms bias $node]} {
+                error "node $node has two bias resistors"
+            }
+            dict set arms bias $node $resistor
+        } else {
+            error "resistor [dict get $resistor name] joins [join $ends { and }]"
+        }
+    }
+
+    foreach device [dict get $core devices] {
+        set gate [dict get $device gate]
+        if {![dict exists $gates $gate]} {
+            error "device [dict get $device name]: its gate $gate has no resistor to a control pin"
+        }
+        lassign [dict get $gates $gate] arm role
+        set terminals [lsort [list [dict get $device drain] [dict get $device source]]]
+        set expected [lsort [expr {$role eq "ser" ? [list com rf$arm] : [list rf$arm vss]}]]
+        if {$terminals ne $expected || [dict get $device body] ne "vss"} {
+            error "device [dict get $device name] ($role of arm $arm) sits on\
+                    [join $terminals { and }] with its body on [dict get $device body]"
+        }
+        if {[dict exists $arms $arm $role device]} {
+            error "arm $arm has two $role devices"
+        }
+        dict set arms $arm $role device $device
+    }
+
+    foreach arm {1 2 3 4} {
+        foreach role $roles {
+            if {![dict exists $arms $arm $role device]} {
+                error "arm $arm has no $role device"
+            }
+        }
+    }
+    foreach node {com rf1 rf2 rf3 rf4} {
+        if {![dict exists $arms bias $node]} {
+            error "node $node has no bias resistor"
+        }
+    }
+    return $arms
+}
+
+# Wiring capacitance
+
+# A capacitor at a gate or control pin goes into that device's block simulation. One between
+# com and a throw is the arm's coupling, one from com or a throw to anything else is that
+# node's capacitance to ground, and the rest (between control pins and ground, or floating
+# pieces and ground) never reaches the RF path. A floating piece is taken as ground, which
+# overstates its coupling by its own capacitance to ground, a few percent of tens of aF here.
+proc ::model::wiring {core arms} {
+    set owners {}
+    foreach arm {1 2 3 4} {
+        foreach role {ser shi sho} {
+            dict set owners [dict get $arms $arm $role gate] [list $arm $role]
+            dict set owners [dict get $arms $arm $role pin] [list $arm $role]
+        }
+    }
+    set wiring [dict create common 0.0 dropped 0.0 blocks {}]
+    foreach arm {1 2 3 4} {
+        dict set wiring coupling $arm 0.0
+        dict set wiring line $arm 0.0
+    }
+    foreach capacitor [dict get $core capacitors] {
+        set first [dict get $capacitor first]
+        set second [dict get $capacitor second]
+        set value [dict get $capacitor value]
+        if {[dict exists $owners $first] || [dict exists $owners $second]} {
+            set owner [expr {[dict exists $owners $first] ? $first : $second}]
+            set blocks [dict get $wiring blocks]
+            dict lappend blocks [dict get $owners $owner] $capacitor
+            dict set wiring blocks $blocks
+            continue
+        }
+        set ports [lmap node [list $first $second] {
+            expr {[regexp {^(com|rf[1-4])$} $node] ? $node : [continue]}
+        }]
+        switch [llength $ports] {
+            0 {
+                dict set wiring dropped [expr {[dict get $wiring dropped] + $value}]
+            }
+            1 {
+                set port [lindex $ports 0]
+                if {$port eq "com"} {
+                    dict set wiring common [expr {[dict get $wiring common] + $value}]
+                } else {
+                    set arm [string index $port end]
+                    dict set wiring line $arm [expr {[dict get $wiring line $arm] + $value}]
+                }
+            }
+            2 {
+                set ports [lsort $ports]
+                if {[lindex $ports 0] ne "com"} {
+                    error "capacitor [dict get $capacitor name] joins two throws, which the model cannot carry"
+                }
+                set arm [string index [lindex $ports 1] end]
+                dict set wiring coupling $arm [expr {[dict get $wiring coupling $arm] + $value}]
+            }
+        }
+    }
+    return $wiring
+}
+
+# Block decks
+
+proc ::model::header {title} {
+    return [join [list $title \
+            ".include $::env(SIGNOFF_HEADER)" \
+            ".include $::env(SIGNOFF_NETLIST)" ""] \n]
+}
+
+proc ::model::driver {prefix level} {
+    set outputs {}
+    foreach role {ser shi sho} {
+        foreach arm {1 2 3 4} {
+            lappend outputs ${prefix}g_$role$arm
+        }
+    }
+    set lines [list "x${prefix}driver ${prefix}ser_in ${prefix}ser_in ${prefix}ser_in ${prefix}ser_in\
+            ${prefix}shu_in ${prefix}shu_in ${prefix}shu_in ${prefix}shu_in [join $outputs { }] vdd 0 sp4t_driver"]
+    lappend lines "v${prefix}ser_in ${prefix}ser_in 0 $level"
+    lappend lines "v${prefix}shu_in ${prefix}shu_in 0 $level"
+    return [join $lines \n]
+}
+
+# One copy of a device with its gate resistor and the capacitors at its gate and control pin.
+# Its channel ends are named block_common and block_throw (series) or block_throw (shunts), and
+# the control pin is the driver output named by prefix.
+proc ::model::block {name arms wiring arm role prefix} {
+    set device [dict get $arms $arm $role device]
+    set resistor [dict get $arms $arm $role resistor]
+    set gate [dict get $arms $arm $role gate]
+    set pin [dict get $arms $arm $role pin]
+    set map [dict create vss 0 $gate ${name}_gate $pin $prefix$pin rf$arm ${name}_throw]
+    if {$role eq "ser"} {
+        dict set map com ${name}_common
+    }
+    set node [list apply {{map node} {
+        expr {[dict exists $map $node] ? [dict get $map $node] : 0}
+    }} $map]
+
+    set lines {}
+    lappend lines "x${name} [{*}$node [dict get $device drain]] ${name}_gate\
+            [{*}$node [dict get $device source]] 0 sg13_lv_nmos [join [dict get $device parameters] { }]"
+    lappend lines "x${name}_gate_resistor [{*}$node [dict get $resistor first]]\
+            [{*}$node [dict get $resistor second]] 0 rhigh [join [dict get $resistor parameters] { }]"
+    if {[dict exists $wiring blocks [list $arm $role]]} {
+        set count 0
+        foreach capacitor [dict get $wiring blocks [list $arm $role]] {
+            set first [{*}$node [dict get $capacitor first]]
+            set second [{*}$node [dict get $capacitor second]]
+            if {$first ne $second} {
+                lappend lines "c${name}_[incr count] $first $second [dict get $capacitor value]"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# Admittances at 10 GHz: every device on and off, the series devices driven from each end
+proc ::model::admittance_deck {arms wiring} {
+    variable frequency
+    set lines [list [header "sp4t_core model fit: device admittances at 10 GHz"]]
+    lappend lines "vdd vdd 0 {vdd}"
+    # Each gate has a driver output of its own, as in the core.
+    foreach {state level} {on 0 off "{vdd}"} {
+        foreach drive {common throw} {
+            lappend lines [driver ${state}_${drive}_ $level]
+        }
+    }
+    set sources {}
+    foreach state {on off} {
+        foreach arm {1 2 3 4} {
+            foreach role {ser shi sho} {
+                set ends [expr {$role eq "ser" ? {common throw} : {throw}}]
+                foreach drive $ends {
+                    set name ${state}_$role${arm}_$drive
+                    lappend lines "" [block $name $arms $wiring $arm $role ${state}_${drive}_]
+                    foreach end $ends {
+                        set level [expr {$end eq $drive}]
+                        lappend lines "v${name}_$end ${name}_$end 0 dc 0 ac $level"
+                        lappend sources v${name}_$end
+                    }
+                }
+            }
+        }
+    }
+    foreach node {com rf1 rf2 rf3 rf4} {
+        set resistor [dict get $arms bias $node]
+        set ends [lmap end [list [dict get $resistor first] [dict get $resistor second]] {
+            expr {$end eq "vss" ? 0 : "bias_$node"}
+        }]
+        lappend lines "" "xbias_$node [join $ends { }] 0 rhigh [join [dict get $resistor parameters] { }]"
+        lappend lines "vbias_$node bias_$node 0 dc 0 ac 1"
+        lappend sources vbias_$node
+    }
+
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "ac lin 1 $frequency $frequency"
+    foreach source $sources {
+        lappend lines "let current_real = real(-$source#branch)"
+        lappend lines "let current_imaginary = imag(-$source#branch)"
+        lappend lines "echo \"current $source \$&current_real \$&current_imaginary\""
+    }
+    lappend lines "quit 0" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Channel conductance against gate voltage of arm 1's series device, and the gate resistors
+proc ::model::dc_deck {arms vdd} {
+    set device [dict get $arms 1 ser device]
+    set lines [list [header "sp4t_core model fit: channel conductance and gate resistance"]]
+    lappend lines "xchannel drain gate 0 0 sg13_lv_nmos [join [dict get $device parameters] { }]"
+    lappend lines "vdrain drain 0 0.01" "vgate gate 0 0"
+    foreach arm {1 2 3 4} {
+        set resistor [dict get $arms $arm ser resistor]
+        lappend lines "xresistor$arm resistor$arm 0 0 rhigh [join [dict get $resistor parameters] { }]"
+        lappend lines "vresistor$arm resistor$arm 0 1"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "dc vgate 0 $vdd 0.01"
+    lappend lines "let conductance = -vdrain#branch / 0.01"
+    lappend lines "wrdata channel.dat conductance"
+    foreach arm {1 2 3 4} {
+        lappend lines "let resistance = -1 / vresistor$arm#branch\[0\]"
+        lappend lines "echo \"gate_resistance $arm \$&resistance\""
+    }
+    lappend lines "quit 0" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Gate step through the driver: every gate turns on at 1 ns and off at 16 ns, with 150 ps edges.
+# The channel ends are grounded, where the core has 50 ohm ports and the other devices.
+proc ::model::step_deck {arms wiring} {
+    set lines [list [header "sp4t_core model fit: gate steps through driver and gate resistor"]]
+    lappend lines "vdd vdd 0 {vdd}"
+    set outputs {}
+    foreach role {ser shi sho} {
+        foreach arm {1 2 3 4} {
+            lappend outputs g_$role$arm
+        }
+    }
+    lappend lines "xdriver control control control control control control control control\
+            [join $outputs { }] vdd 0 sp4t_driver"
+    lappend lines "vcontrol control 0 pwl(0 {vdd} 1n {vdd} 1.15n 0 16n 0 16.15n {vdd})"
+    set saved {}
+    foreach arm {1 2 3 4} {
+        foreach role {ser shi sho} {
+            lappend lines "" [block $role$arm $arms $wiring $arm $role ""]
+            foreach end [expr {$role eq "ser" ? {common throw} : {throw}}] {
+                lappend lines "v$role${arm}_$end $role${arm}_$end 0 0"
+            }
+            lappend saved v(${role}${arm}_gate)
+        }
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $saved { }]"
+    lappend lines "tran 5p 31n 0 10p"
+    lappend lines "wrdata gates.dat [join $saved { }]"
+    lappend lines "quit 0" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Comparison
+
+proc ::model::model_core {parameters vdd} {
+    set lines {}
+    set pins {com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4\
+            g_sho1 g_sho2 g_sho3 g_sho4 vss}
+    lappend lines ".subckt sp4t_core_model [join $pins { }]"
+    foreach arm {1 2 3 4} {
+        lappend lines "narm$arm com rf$arm g_ser$arm g_shi$arm g_sho$arm vss arm${arm}_model"
+    }
+    lappend lines "ccommon com vss [dict get $parameters common_capacitance]"
+    lappend lines "rcommon com vss [expr {1.0 / [dict get $parameters common_bias_conductance]}]"
+    foreach arm {1 2 3 4} {
+        set card ".model arm${arm}_model sp4t_arm supply_voltage=$vdd"
+        foreach name [va_names] {
+            append card "\n+ $name=[dict get $parameters arm$arm $name]"
+        }
+        lappend lines $card
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+proc ::model::va_names {} {
+    set names {threshold_voltage threshold_slope gate_resistance series_gate_time_constant
+        inner_shunt_gate_time_constant output_shunt_gate_time_constant}
+    foreach state {on off} {
+        foreach quantity {conductance capacitance} {
+            lappend names series_common_${state}_$quantity series_throw_${state}_$quantity
+        }
+    }
+    foreach device {series inner_shunt output_shunt} {
+        lappend names ${device}_on_resistance ${device}_on_capacitance \
+                ${device}_off_conductance ${device}_off_capacitance
+    }
+    lappend names coupling_capacitance line_capacitance bias_conductance bias_capacitance
+    return $names
+}
+
+# S-parameters of the four selections with the matching inductor and the drivers, as the
+# insertion loss row measures them, and the loss of each at each point
+proc ::model::sparam_deck {title core_line extra start stop points} {
+    set lines [list [header $title]]
+    lappend lines ".include [file normalize cells/sp4t_lmatch.spice]" $extra
+    lappend lines "xmatch rfc com sp4t_lmatch"
+    lappend lines $core_line
+    lappend lines "xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4\
+            g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4\
+            vdd 0 sp4t_driver"
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines ".param selected1=0 selected2=0 selected3=0 selected4=0"
+    foreach throw {1 2 3 4} {
+        lappend lines "vser$throw ser_b$throw 0 {vdd*(1-selected$throw)}"
+        lappend lines "vshu$throw shu_b$throw 0 {vdd*selected$throw}"
+    }
+    lappend lines "vp1 rfc 0 dc 0 ac 1 portnum 1 z0 50"
+    foreach throw {1 2 3 4} {
+        lappend lines "vp[expr {$throw + 1}] rf$throw 0 dc 0 ac 0 portnum [expr {$throw + 1}] z0 50"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "foreach selection 1 2 3 4"
+    lappend lines "  foreach throw 1 2 3 4" "    alterparam selected{\$throw} = 0" "  end"
+    lappend lines "  alterparam selected{\$selection} = 1" "  reset"
+    lappend lines "  sp lin $points $start $stop"
+    lappend lines "  let port = \$selection + 1" "  set selected = \"\$&port\""
+    lappend lines "  let loss = -db(s_{\$selected}_1)"
+    lappend lines "  wrdata loss_{\$selection}.dat loss"
+    lappend lines "end" "quit 0" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Running ngspice
+
+proc ::model::simulate {directory name deck} {
+    set path [file join $directory $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set log [file join $directory $name.log]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+    cd $here
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $path ($message), see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "ngspice reported \"[string trim $line]\" on $path, see $log"
+        }
+    }
+    return $text
+}
+
+# Reading results
+
+proc ::model::currents {text sources} {
+    set currents {}
+    foreach line [split $text \n] {
+        if {[regexp {^current (\S+) (\S+) (\S+)\s*$} $line -> source real imaginary]} {
+            if {![string is double -strict $real] || ![string is double -strict $imaginary]
+                    || ![wavedata::finite $real] || ![wavedata::finite $imaginary]} {
+                error "current of $source is not a number: \"$real $imaginary\""
+            }
+            dict set currents $source [list $real $imaginary]
+        }
+    }
+    foreach source $sources {
+        if {![dict exists $currents $source]} {
+            error "no current of $source in the simulation's output"
+        }
+    }
+    return $currents
+}
+
+# Network algebra
+
+# Pi network of a two-port from its admittance matrix, each element as {real imaginary}:
+# the element between the ports, then those from port 1 and port 2 to ground. Y12 and Y21
+# are averaged, and a two-port that differs from its reverse by more than 1% is no passive
+# device.
+proc ::model::pi_network {y11 y12 y21 y22} {
+    lassign $y12 r12 i12
+    lassign $y21 r21 i21
+    set size [expr {hypot($r12, $i12) + hypot($r21, $i21)}]
+    if {$size == 0.0 || hypot($r12 - $r21, $i12 - $i21) > 0.01 * $size} {
+        error "Y12 ($r12, $i12) and Y21 ($r21, $i21) differ"
+    }
+    set through [list [expr {-($r12 + $r21) / 2.0}] [expr {-($i12 + $i21) / 2.0}]]
+    set first [list [expr {[lindex $y11 0] - [lindex $through 0]}] [expr {[lindex $y11 1] - [lindex $through 1]}]]
+    set second [list [expr {[lindex $y22 0] - [lindex $through 0]}] [expr {[lindex $y22 1] - [lindex $through 1]}]]
+    return [list $through $first $second]
+}
+
+# Conductance and capacitance of an admittance at a frequency
+proc ::model::parts {admittance frequency} {
+    variable pi
+    lassign $admittance real imaginary
+    list $real [expr {$imaginary / (2.0 * $pi * $frequency)}]
+}
+
+proc ::model::on_resistance {conductance what} {
+    if {$conductance <= 0.0} {
+        error "$what has an on conductance of $conductance S"
+    }
+    expr {1.0 / $conductance}
+}
+
+# Threshold from a conductance sweep: the gate voltage at which the tangent at the steepest
+# point reaches zero, and the slope below threshold in volts per e-fold, taken between 200 and
+# 100 mV under the threshold.
+proc ::model::threshold {volts conductances} {
+    if {[llength $volts] < 10 || [llength $volts] != [llength $conductances]} {
+        error "conductance sweep has [llength $volts] gate voltages and [llength $conductances] conductances"
+    }
+    set steepest -1
+    set best 0.0
+    for {set k 1} {$k < [llength $volts] - 1} {incr k} {
+        set slope [expr {([lindex $conductances $k+1] - [lindex $conductances $k-1])
+                / ([lindex $volts $k+1] - [lindex $volts $k-1])}]
+        if {$slope > $best} {
+            set best $slope
+            set steepest $k
+        }
+    }
+    if {$steepest < 0} {
+        error "conductance never rises with gate voltage"
+    }
+    set threshold [expr {[lindex $volts $steepest] - [lindex $conductances $steepest] / $best}]
+    set low [interpolate $volts $conductances [expr {$threshold - 0.2}]]
+    set high [interpolate $volts $conductances [expr {$threshold - 0.1}]]
+    if {$low <= 0.0 || $high <= $low} {
+        error "no subthreshold rise below $threshold V"
+    }
+    list $threshold [expr {0.1 / log($high / $low)}]
+}
+
+proc ::model::interpolate {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "$x lies outside the sweep from [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        set x1 [lindex $xs $k]
+        if {$x1 >= $x} {
+            set x0 [lindex $xs $k-1]
+            set y0 [lindex $ys $k-1]
+            set y1 [lindex $ys $k]
+            return [expr {$x1 == $x0 ? $y1 : $y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# Time constant of one edge between from and to: the 10% to 90% time of a step that runs
+# from its level at from to its level at to, over ln 9, as for a single pole.
+proc ::model::edge_time_constant {times values from to} {
+    set start ""
+    set end ""
+    foreach t $times v $values {
+        if {$start eq "" && $t >= $from} {
+            set start $v
+        }
+        if {$t <= $to} {
+            set end $v
+        }
+    }
+    if {$start eq "" || $end eq "" || [lindex $times end] < $to} {
+        error "no samples from $from to $to s"
+    }
+    set swing [expr {$end - $start}]
+    if {abs($swing) < 0.1} {
+        error "no edge from $from to $to s (swing $swing V)"
+    }
+    set crossings {}
+    foreach share {0.1 0.9} {
+        set level [expr {$start + $share * $swing}]
+        set found ""
+        set previous_time ""
+        foreach t $times v $values {
+            if {$t < $from || $t > $to} {
+                continue
+            }
+            if {$previous_time ne "" && ($previous_value - $level) * ($v - $level) <= 0.0
+                    && $v != $previous_value} {
+                set found [expr {$previous_time + ($level - $previous_value)
+                        / ($v - $previous_value) * ($t - $previous_time)}]
+            }
+            set previous_time $t
+            set previous_value $v
+        }
+        if {$found eq ""} {
+            error "the edge from $from to $to s never crosses [expr {$share * 100}]%"
+        }
+        lappend crossings $found
+    }
+    lassign $crossings ten ninety
+    if {$ninety <= $ten} {
+        error "the edge from $from to $to s crosses 90% before 10%"
+    }
+    expr {($ninety - $ten) / log(9.0)}
+}
+
+# Worst of each selection's difference in loss, as {selection error}
+proc ::model::worst_error {extracted model} {
+    if {![dict size $extracted] || [lsort [dict keys $extracted]] ne [lsort [dict keys $model]]} {
+        error "the model and the extraction have different selections"
+    }
+    set worst ""
+    dict for {selection loss} $extracted {
+        set error [expr {abs([dict get $model $selection] - $loss)}]
+        if {$worst eq "" || $error > [lindex $worst 1]} {
+            set worst [list $selection $error]
+        }
+    }
+    return $worst
+}
+
+# Loss of one selection from its wrdata file, as {frequencies losses}
+proc ::model::loss_curve {path} {
+    set wave [wavedata::read $path]
+    list [wavedata::times $wave] [lindex [dict get $wave columns] 1]
+}
+
+# Fit
+
+proc ::model::fit {directory core vdd} {
+    variable frequency
+    set arms [arms $core]
+    set wiring [wiring $core $arms]
+    set parameters [dict create]
+
+    # admittances
+    set sources {}
+    foreach state {on off} {
+        foreach arm {1 2 3 4} {
+            foreach drive {common throw} {
+                foreach end {common throw} {
+                    lappend sources v${state}_ser${arm}_${drive}_$end
+                }
+            }
+            foreach role {shi sho} {
+                lappend sources v${state}_$role${arm}_throw_throw
+            }
+        }
+    }
+    foreach node {com rf1 rf2 rf3 rf4} {
+        lappend sources vbias_$node
+    }
+    set currents [currents [simulate $directory admittance [admittance_deck $arms $wiring]] $sources]
+
+    foreach arm {1 2 3 4} {
+        foreach state {on off} {
+            set prefix v${state}_ser$arm
+            set y11 [dict get $currents ${prefix}_common_common]
+            set y21 [dict get $currents ${prefix}_common_throw]
+            set y12 [dict get $currents ${prefix}_throw_common]
+            set y22 [dict get $currents ${prefix}_throw_throw]
+            lassign [pi_network $y11 $y12 $y21 $y22] through common throw
+            lassign [parts $through $frequency] conductance capacitance
+            if {$state eq "on"} {
+                dict set parameters arm$arm series_on_resistance \
+                        [on_resistance $conductance "series device of arm $arm"]
+                dict set parameters arm$arm series_on_capacitance $capacitance
+            } else {
+                dict set parameters arm$arm series_off_conductance $conductance
+                dict set parameters arm$arm series_off_capacitance $capacitance
+            }
+            foreach side {common throw} {
+                lassign [parts [set $side] $frequency] conductance capacitance
+                dict set parameters arm$arm series_${side}_${state}_conductance $conductance
+                dict set parameters arm$arm series_${side}_${state}_capacitance $capacitance
+            }
+            foreach {role device} {shi inner_shunt sho output_shunt} {
+                lassign [parts [dict get $currents v${state}_$role${arm}_throw_throw] $frequency] \
+                        conductance capacitance
+                if {$state eq "on"} {
+                    dict set parameters arm$arm ${device}_on_resistance \
+                            [on_resistance $conductance "$device device of arm $arm"]
+                    dict set parameters arm$arm ${device}_on_capacitance $capacitance
+                } else {
+                    dict set parameters arm$arm ${device}_off_conductance $conductance
+                    dict set parameters arm$arm ${device}_off_capacitance $capacitance
+                }
+            }
+        }
+        lassign [parts [dict get $currents vbias_rf$arm] $frequency] conductance capacitance
+        dict set parameters arm$arm bias_conductance $conductance
+        dict set parameters arm$arm bias_capacitance $capacitance
+        dict set parameters arm$arm coupling_capacitance [dict get $wiring coupling $arm]
+        dict set parameters arm$arm line_capacitance [dict get $wiring line $arm]
+    }
+    lassign [parts [dict get $currents vbias_com] $frequency] conductance capacitance
+    if {$conductance <= 0.0} {
+        error "the common bias resistor has a conductance of $conductance S"
+    }
+    dict set parameters common_bias_conductance $conductance
+    dict set parameters common_capacitance [expr {$capacitance + [dict get $wiring common]}]
+
+    # threshold and gate resistance
+    set text [simulate $directory channel [dc_deck $arms $vdd]]
+    set sweep [wavedata::read [file join $directory channel.dat]]
+    lassign [threshold [wavedata::times $sweep] [lindex [dict get $sweep columns] 1]] threshold slope
+    foreach arm {1 2 3 4} {
+        if {![regexp -line "^gate_resistance $arm (\\S+)\\s*\$" $text -> resistance]
+                || ![string is double -strict $resistance] || $resistance <= 0.0} {
+            error "no gate resistance of arm $arm in the simulation's output"
+        }
+        dict set parameters arm$arm gate_resistance $resistance
+        dict set parameters arm$arm threshold_voltage $threshold
+        dict set parameters arm$arm threshold_slope $slope
+    }
+
+    # gate time constants, the mean of the turn-on and turn-off edges
+    simulate $directory steps [step_deck $arms $wiring]
+    set wave [wavedata::read [file join $directory gates.dat]]
+    set times [wavedata::times $wave]
+    foreach arm {1 2 3 4} {
+        foreach {role device} {ser series shi inner_shunt sho output_shunt} {
+            set values [wavedata::column $wave v(${role}${arm}_gate)]
+            set rise [edge_time_constant $times $values 0.9e-9 15.9e-9]
+            set fall [edge_time_constant $times $values 15.9e-9 31e-9]
+            dict set parameters arm$arm ${device}_gate_time_constant [expr {($rise + $fall) / 2.0}]
+        }
+    }
+    return $parameters
+}
+
+# Losses of both cores at each selection, as dicts selection -> {frequencies losses}
+proc ::model::compare {directory tag parameters vdd start stop points} {
+    set pins "com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4\
+            g_sho1 g_sho2 g_sho3 g_sho4 chip_ground"
+    set ground "lground chip_ground 0 0"
+    set results {}
+    foreach {name title core extra} [list \
+            extracted "sp4t_core model bench: extracted core" "xcore $pins sp4t_core\n$ground" "" \
+            model "sp4t_core model bench: Verilog-A model" "xcore $pins sp4t_core_model\n$ground" \
+                [model_core $parameters $vdd]] {
+        set folder [file join $directory $tag $name]
+        file mkdir $folder
+        simulate $folder sparam [sparam_deck $title $core $extra $start $stop $points]
+        foreach selection {1 2 3 4} {
+            dict set results $name $selection [loss_curve [file join $folder loss_$selection.dat]]
+        }
+    }
+    return $results
+}
+
+proc ::model::at_frequency {curve frequency} {
+    lassign $curve frequencies losses
+    interpolate $frequencies $losses $frequency
+}
+
+# Figures
+
+proc ::model::unit_figures {parameters} {
+    set scales {
+        _resistance {_ohm 1.0} _conductance {_us 1e6} _capacitance {_ff 1e15}
+        _time_constant {_ns 1e9} _voltage {_v 1.0} _slope {_mv 1e3}
+    }
+    set figures {}
+    foreach arm {1 2 3 4} {
+        foreach name [va_names] {
+            set value [dict get $parameters arm$arm $name]
+            foreach {ending unit} $scales {
+                if {[string match *$ending $name]} {
+                    lassign $unit suffix scale
+                    if {$name eq "gate_resistance"} {
+                        lassign {_kohm 1e-3} suffix scale
+                    }
+                    lappend figures arm${arm}_$name$suffix [format %.5g [expr {$value * $scale}]]
+                    break
+                }
+            }
+        }
+    }
+    lappend figures common_capacitance_ff [format %.5g [expr {[dict get $parameters common_capacitance] * 1e15}]]
+    lappend figures common_bias_resistance_kohm \
+            [format %.5g [expr {1e-3 / [dict get $parameters common_bias_conductance]}]]
+
+    # The sequencer's logic bench reads these two, the slowest gate of each kind.
+    set series {}
+    set shunt {}
+    foreach arm {1 2 3 4} {
+        lappend series [dict get $parameters arm$arm series_gate_time_constant]
+        lappend shunt [dict get $parameters arm$arm inner_shunt_gate_time_constant] \
+                [dict get $parameters arm$arm output_shunt_gate_time_constant]
+    }
+    lappend figures series_gate_time_constant_ns \
+            [format %.5g [expr {[tcl::mathfunc::max {*}$series] * 1e9}]]
+    lappend figures shunt_gate_time_constant_ns \
+            [format %.5g [expr {[tcl::mathfunc::max {*}$shunt] * 1e9}]]
+    return $figures
+}
+
+# Command line
+
+proc ::model::run {arguments} {
+    variable frequency
+    variable bands
+    set options [wavedata::options $arguments {-record 0}]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set: run this through signoff"
+        }
+    }
+    set vdd [spice_number $::env(SIGNOFF_VDD)]
+    set directory $::env(SIGNOFF_DIR)
+
+    set parameters [fit $directory [read_core $::env(SIGNOFF_NETLIST)] $vdd]
+    wavedata::figures [unit_figures $parameters]
+
+    if {[dict get $options -record]} {
+        set results [compare $directory record $parameters $vdd 0.1e9 20e9 200]
+        foreach {band low high} $bands {
+            set worst 0.0
+            foreach selection {1 2 3 4} {
+                lassign [dict get $results extracted $selection] frequencies extracted
+                lassign [dict get $results model $selection] - model
+                foreach f $frequencies e $extracted m $model {
+                    if {$f >= $low && $f <= $high} {
+                        set worst [expr {max($worst, abs($m - $e))}]
+                    }
+                }
+            }
+            puts "record_loss_error_${band}_db = [format %.4g $worst]"
+        }
+    }
+
+    # The insertion loss row reads its loss at 10 GHz from 45 points from 1 to 12 GHz.
+    set results [compare $directory row $parameters $vdd 1e9 12e9 45]
+    set extracted {}
+    set model {}
+    foreach selection {1 2 3 4} {
+        dict set extracted $selection [at_frequency [dict get $results extracted $selection] $frequency]
+        dict set model $selection [at_frequency [dict get $results model $selection] $frequency]
+        puts "selection $selection: loss [format %.4f [dict get $extracted $selection]] dB extracted,\
+                [format %.4f [dict get $model $selection]] dB model"
+    }
+    lassign [worst_error $extracted $model] selection error
+    puts "worst at selection $selection"
+    puts "insertion_loss_error_db = [format %.4g $error]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    wavedata::main {::model::run $argv}
+}
