@@ -332,7 +332,7 @@ proc ::model::block {name arms wiring arm role prefix} {
             set first [{*}$node [dict get $capacitor first]]
             set second [{*}$node [dict get $capacitor second]]
             if {$first ne $second} {
-                lappend lines "c${name}_[incr count] $first $second [dict get $capacitor value]"
+                lappend lines "c${name}_[incr count] $first $second [format %.6g [dict get $capacitor value]]"
             }
         }
     }
@@ -597,6 +597,11 @@ proc ::model::on_resistance {conductance what} {
 proc ::model::threshold {volts conductances} {
     if {[llength $volts] < 10 || [llength $volts] != [llength $conductances]} {
         error "conductance sweep has [llength $volts] gate voltages and [llength $conductances] conductances"
+    }
+    for {set k 1} {$k < [llength $volts]} {incr k} {
+        if {[lindex $volts $k] <= [lindex $volts $k-1]} {
+            error "gate voltages of the sweep do not rise"
+        }
     }
     set steepest -1
     set best 0.0

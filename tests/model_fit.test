@@ -1,0 +1,354 @@
+# Netlist reading, network algebra and measurements of scripts/model_fit.tcl
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
+set cases [file join $root tests cases model]
+set scratch [file join $root build model tests]
+file delete -force $scratch
+file mkdir $scratch
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# SPICE numbers
+
+test spice-number-suffixes {scale suffixes, meg before milli} -body {
+    lmap text {5f 2.06u 1.14495e-14 1meg 1m 3k 47 -2.5p} {
+        format %.6g [::model::spice_number $text]
+    }
+} -result {5e-15 2.06e-06 1.14495e-14 1e+06 0.001 3000 47 -2.5e-12}
+
+test spice-number-garbled {a letter in the mantissa fails} -body {
+    ::model::spice_number 4O0f
+} -returnCodes error -result {not a number: "4O0f"}
+
+# Netlist
+
+test read-core-elements {devices, resistors and capacitors of the core} -body {
+    set core [::model::read_core [case core_small.spice]]
+    list [llength [dict get $core pins]] [llength [dict get $core devices]] \
+            [llength [dict get $core resistors]] [llength [dict get $core capacitors]]
+} -result {18 12 17 21}
+
+test read-core-device-nodes {drain, gate, source and body in the order of the line} -body {
+    set core [::model::read_core [case core_small.spice]]
+    set device [lindex [dict get $core devices] 2]
+    dict with device {
+        list $name $drain $gate $source $body $parameters
+    }
+} -result {Xo1 vss gate_sho1 rf1 vss {w=80u ng=8 l=0.13u rfmode=1}}
+
+test read-core-missing-file {a missing netlist fails} -body {
+    ::model::read_core [case no_such_file.spice]
+} -returnCodes error -match glob -result {*no_such_file.spice: cannot read}
+
+test read-core-no-cell {a netlist without the core fails} -body {
+    ::model::read_core [case no_core.spice]
+} -returnCodes error -match glob -result {*: no subcircuit sp4t_core}
+
+test read-core-garbled-capacitor {a garbled value fails} -body {
+    ::model::read_core [case garbled_capacitor.spice]
+} -returnCodes error -result {not a number: "4O0f"}
+
+test read-core-unknown-element {an element the model cannot carry fails} -body {
+    ::model::read_core [case unknown_element.spice]
+} -returnCodes error -match glob -result {*the model has no place for L1 com vss 1n}
+
+# Arms
+
+test arms-roles {each device found by its gate resistor} -body {
+    set arms [::model::arms [::model::read_core [case core_small.spice]]]
+    lmap {arm role} {1 ser 2 shi 3 sho 4 ser} {
+        list [dict get $arms $arm $role device name] [dict get $arms $arm $role pin]
+    }
+} -result {{Xs1 g_ser1} {Xi2 g_shi2} {Xo3 g_sho3} {Xs4 g_ser4}}
+
+test arms-bias {bias resistors at com and each throw} -body {
+    set arms [::model::arms [::model::read_core [case core_small.spice]]]
+    lmap node {com rf1 rf4} {dict get $arms bias $node name}
+} -result {Xbc Xb1 Xb4}
+
+test arms-missing-device {an arm without its output shunt fails} -body {
+    ::model::arms [::model::read_core [case missing_device.spice]]
+} -returnCodes error -result {arm 3 has no sho device}
+
+test arms-wrong-terminal {a shunt from the throw to com fails} -body {
+    ::model::arms [::model::read_core [case wrong_terminal.spice]]
+} -returnCodes error -match glob -result {device Xi2 (shi of arm 2) sits on com and rf2*}
+
+test arms-two-resistors {two resistors on one control pin fail} -body {
+    ::model::arms [::model::read_core [case two_resistors.spice]]
+} -returnCodes error -match glob -result {*has two resistors}
+
+# Wiring
+
+test wiring-sums {com, coupling and line capacitance, floating pieces as ground} -body {
+    set core [::model::read_core [case core_small.spice]]
+    set wiring [::model::wiring $core [::model::arms $core]]
+    list [format %.4g [dict get $wiring common]] \
+            [lmap arm {1 2 3 4} {format %.4g [dict get $wiring coupling $arm]}] \
+            [lmap arm {1 2 3 4} {format %.4g [dict get $wiring line $arm]}] \
+            [format %.4g [dict get $wiring dropped]]
+} -result {2.01e-14 {1e-14 1e-14 1e-14 1e-14} {1e-14 2.02e-14 3e-14 4e-14} 4e-15}
+
+test wiring-gate-capacitors {capacitors at a gate or control pin go with that device} -body {
+    set core [::model::read_core [case core_small.spice]]
+    set wiring [::model::wiring $core [::model::arms $core]]
+    lmap capacitor [dict get $wiring blocks {3 ser}] {dict get $capacitor name}
+} -result {Cg3 Cp3}
+
+test wiring-throw-coupling {a capacitor between two throws fails} -body {
+    set core [::model::read_core [case throw_coupling.spice]]
+    ::model::wiring $core [::model::arms $core]
+} -returnCodes error -match glob -result {capacitor Cw4 joins two throws*}
+
+test block-nodes {a block renames the device's nodes and grounds the rest} -body {
+    set core [::model::read_core [case core_small.spice]]
+    set arms [::model::arms $core]
+    set wiring [::model::wiring $core $arms]
+    ::model::block on_ser2 $arms $wiring 2 ser on_
+} -result {xon_ser2 on_ser2_throw on_ser2_gate on_ser2_common 0 sg13_lv_nmos w=70u ng=8 l=0.13u rfmode=1
+xon_ser2_gate_resistor on_g_ser2 on_ser2_gate 0 rhigh l=2.06u w=0.5u
+con_ser2_1 on_ser2_common on_ser2_gate 5e-15
+con_ser2_2 on_g_ser2 0 5e-15}
+
+# Network algebra
+
+# A pi network of 10 ohm across, 1 mS + 20 fF at port 1 and 2 mS + 30 fF at port 2
+proc pi_matrix {} {
+    set omega [expr {2 * $::model::pi * 10e9}]
+    set through {0.1 0.0}
+    set first [list 1e-3 [expr {$omega * 20e-15}]]
+    set second [list 2e-3 [expr {$omega * 30e-15}]]
+    set y11 [list [expr {0.1 + 1e-3}] [lindex $first 1]]
+    set y22 [list [expr {0.1 + 2e-3}] [lindex $second 1]]
+    list $y11 {-0.1 0.0} {-0.1 0.0} $y22
+}
+
+test pi-network-known {elements of a known pi network} -body {
+    lassign [::model::pi_network {*}[pi_matrix]] through first second
+    list [format %.6g [::model::on_resistance [lindex $through 0] test]] \
+            [lmap part [::model::parts $first 10e9] {format %.6g $part}] \
+            [lmap part [::model::parts $second 10e9] {format %.6g $part}]
+} -result {10 {0.001 2e-14} {0.002 3e-14}}
+
+test pi-network-ports-swapped {driving from the other end swaps the shunts} -body {
+    lassign [pi_matrix] y11 y12 y21 y22
+    lassign [::model::pi_network $y22 $y21 $y12 $y11] through first second
+    lmap part [::model::parts $first 10e9] {format %.6g $part}
+} -result {0.002 3e-14}
+
+test pi-network-unequal {Y12 and Y21 that differ fail} -body {
+    ::model::pi_network {0.1 0} {-0.1 0} {-0.05 0} {0.1 0}
+} -returnCodes error -match glob -result {Y12 * differ}
+
+test on-resistance-sign {a negative on conductance fails} -body {
+    ::model::on_resistance -0.1 "series device of arm 1"
+} -returnCodes error -result {series device of arm 1 has an on conductance of -0.1 S}
+
+test parts-capacitance {susceptance over 2 pi f} -body {
+    lmap part [::model::parts [list 5e-4 [expr {2 * $::model::pi * 10e9 * 11e-15}]] 10e9] {
+        format %.6g $part
+    }
+} -result {0.0005 1.1e-14}
+
+# Threshold
+
+proc softplus_sweep {threshold slope} {
+    set volts {}
+    set conductances {}
+    for {set k 0} {$k <= 120} {incr k} {
+        set v [expr {$k * 0.01}]
+        lappend volts $v
+        lappend conductances [expr {0.2 * $slope * log(1 + exp(($v - $threshold) / $slope))}]
+    }
+    list $volts $conductances
+}
+
+test threshold-known {threshold and slope of a softplus channel} -body {
+    lassign [::model::threshold {*}[softplus_sweep 0.45 0.04]] threshold slope
+    list [near $threshold 0.45 0.01] [near $slope 0.04 0.03]
+} -result {1 1}
+
+test threshold-other {a second threshold and slope, so neither is fixed in the code} -body {
+    lassign [::model::threshold {*}[softplus_sweep 0.6 0.03]] threshold slope
+    list [near $threshold 0.6 0.01] [near $slope 0.03 0.03]
+} -result {1 1}
+
+test threshold-flat {a channel that never conducts fails} -body {
+    set volts {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend volts [expr {$k * 0.05}]
+    }
+    ::model::threshold $volts [lrepeat 20 0.0]
+} -returnCodes error -result {conductance never rises with gate voltage}
+
+test threshold-falling {a conductance that falls with the gate fails} -body {
+    set volts {}
+    set conductances {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend volts [expr {$k * 0.05}]
+        lappend conductances [expr {1.0 - $k * 0.05}]
+    }
+    ::model::threshold $volts $conductances
+} -returnCodes error -result {conductance never rises with gate voltage}
+
+test threshold-garbled-sweep {gate voltages that do not rise fail} -body {
+    ::model::threshold [lrepeat 20 0.5] [lrepeat 20 1e-3]
+} -returnCodes error -result {gate voltages of the sweep do not rise}
+
+test threshold-short {a sweep of a few points fails} -body {
+    ::model::threshold {0 0.5 1} {0 0.1 0.3}
+} -returnCodes error -match glob -result {conductance sweep has 3 gate voltages*}
+
+# Gate time constant
+
+# Rises from 0 to 1.2 V with a 0.5 ns time constant at 1 ns, falls with 0.8 ns at 16 ns
+proc gate_wave {} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 3100} {incr k} {
+        set t [expr {$k * 1e-11}]
+        if {$t < 1e-9} {
+            set v 0.0
+        } elseif {$t < 16e-9} {
+            set v [expr {1.2 * (1 - exp(-($t - 1e-9) / 0.5e-9))}]
+        } else {
+            set top [expr {1.2 * (1 - exp(-15e-9 / 0.5e-9))}]
+            set v [expr {$top * exp(-($t - 16e-9) / 0.8e-9)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    list $times $values
+}
+
+test edge-rise {turn-on time constant} -body {
+    lassign [gate_wave] times values
+    near [::model::edge_time_constant $times $values 0.9e-9 15.9e-9] 0.5e-9 0.01
+} -result 1
+
+test edge-fall {turn-off time constant, not the turn-on one} -body {
+    lassign [gate_wave] times values
+    near [::model::edge_time_constant $times $values 15.9e-9 31e-9] 0.8e-9 0.01
+} -result 1
+
+test edge-none {a window without an edge fails} -body {
+    lassign [gate_wave] times values
+    ::model::edge_time_constant $times $values 10e-9 15e-9
+} -returnCodes error -match glob -result {no edge from *}
+
+test edge-past-end {a window past the last sample fails} -body {
+    lassign [gate_wave] times values
+    ::model::edge_time_constant $times $values 15.9e-9 40e-9
+} -returnCodes error -match glob -result {no samples from *}
+
+# Worst selection
+
+test worst-error-first {the larger error, model below the extraction} -body {
+    ::model::worst_error {1 2.0 2 1.0} {1 1.7 2 1.2}
+} -result {1 0.30000000000000004}
+
+test worst-error-second {the larger error, listed second and model above} -body {
+    ::model::worst_error {1 1.0 2 2.0} {1 1.2 2 2.3}
+} -result {2 0.2999999999999998}
+
+test worst-error-mismatch {selections that differ fail} -body {
+    ::model::worst_error {1 1.0 2 2.0} {1 1.2 3 2.3}
+} -returnCodes error -result {the model and the extraction have different selections}
+
+# Simulation output
+
+test currents-read {currents of named sources} -body {
+    ::model::currents "x\ncurrent va 0.1 -2e-3\ncurrent vb 1e-4 5e-4\n" {va vb}
+} -result {va {0.1 -2e-3} vb {1e-4 5e-4}}
+
+test currents-missing {a source without its line fails} -body {
+    ::model::currents "current va 0.1 -2e-3\n" {va vb}
+} -returnCodes error -result {no current of vb in the simulation's output}
+
+test currents-nan {a current that is no number fails} -body {
+    ::model::currents "current va nan 0.0\n" {va}
+} -returnCodes error -match glob -result {current of va is not a number*}
+
+test loss-curve-missing {a missing loss file fails} -body {
+    ::model::loss_curve [file join $scratch loss_9.dat]
+} -returnCodes error -match glob -result {*loss_9.dat: no such file}
+
+test loss-curve-garbled {a garbled loss file fails} -body {
+    set path [file join $scratch loss_garbled.dat]
+    set channel [open $path w]
+    puts $channel " frequency loss\n 1e9 1.5\n 2e9 x1.6\n"
+    close $channel
+    ::model::loss_curve $path
+} -returnCodes error -match glob -result {*line 3: not a number}
+
+test at-frequency {loss between two points} -body {
+    format %.4f [::model::at_frequency {{9e9 11e9} {1.0 2.0}} 10e9]
+} -result 1.5000
+
+test at-frequency-outside {a frequency outside the sweep fails} -body {
+    ::model::at_frequency {{9e9 11e9} {1.0 2.0}} 12e9
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+# Figures
+
+proc fitted {series_taus} {
+    set parameters [dict create common_capacitance 20e-15 common_bias_conductance 5e-5]
+    foreach arm {1 2 3 4} tau $series_taus {
+        foreach name [::model::va_names] {
+            dict set parameters arm$arm $name 1e-15
+        }
+        dict set parameters arm$arm series_gate_time_constant $tau
+        dict set parameters arm$arm inner_shunt_gate_time_constant 0.4e-9
+        dict set parameters arm$arm output_shunt_gate_time_constant [expr {$arm == 2 ? 0.7e-9 : 0.6e-9}]
+    }
+    return $parameters
+}
+
+test figures-slowest-gate {the slowest series and shunt gates, wherever they are} -body {
+    set first [::model::unit_figures [fitted {0.5e-9 0.9e-9 0.6e-9 0.5e-9}]]
+    set second [::model::unit_figures [fitted {0.9e-9 0.5e-9 0.6e-9 0.8e-9}]]
+    list [dict get $first series_gate_time_constant_ns] [dict get $second series_gate_time_constant_ns] \
+            [dict get $first shunt_gate_time_constant_ns]
+} -result {0.9 0.9 0.7}
+
+test figures-units {names carry their units and values are scaled to them} -body {
+    set figures [::model::unit_figures [fitted {0.5e-9 0.5e-9 0.5e-9 0.5e-9}]]
+    list [dict get $figures arm1_series_off_capacitance_ff] [dict get $figures arm1_series_gate_time_constant_ns] \
+            [dict get $figures common_capacitance_ff] [dict get $figures common_bias_resistance_kohm]
+} -result {1 0.5 20 20}
+
+# Command line and ngspice
+
+test run-outside-signoff {the bench outside signoff fails} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+} -body {
+    ::model::run {}
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {SIGNOFF_HEADER is not set*}
+
+test simulate-error {an ngspice error fails the run} -body {
+    ::model::simulate $scratch broken "broken deck\nr1 a 0 1k\nq1 a b\n.op\n.end\n"
+} -returnCodes error -match glob -result {ngspice *}
+
+test simulate-good {a clean deck returns its output} -body {
+    set text [::model::simulate $scratch divider \
+            "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"middle \$&v(b)\"\n.endc\n.end\n"]
+    regexp -line {^middle (\S+)} $text -> middle
+    format %.4f $middle
+} -result 0.7500
+
+cleanupTests
