@@ -298,44 +298,21 @@ module sp4t_sequencer_tb;
     return longint'($realtime * 1000.0 + 0.5);
   endfunction
 
-  task automatic random_edges(input int count);
+  // Random select and enable events. Each waits shortest_ps plus up to spread_ps, one in
+  // disable_odds is an en low pulse of 0.1 ns plus up to low_spread_ps, and the others are a
+  // select with its bits up to 0.3 ns apart.
+  task automatic random_events(input int count, input int shortest_ps, input int spread_ps,
+                               input int disable_odds, input int low_spread_ps);
     int wait_ps, skew_ps;
     logic [1:0] next;
     for (int k = 0; k < count; k++) begin
-      wait_ps = 1 + $urandom % 12000;
+      wait_ps = shortest_ps + $urandom % spread_ps;
       if ((now_ps() + wait_ps) % 2000 == 0)
         wait_ps++;
       #(wait_ps * 1ps);
-      if ($urandom % 20 == 0) begin
+      if ($urandom % disable_odds == 0) begin
         en = 1'b0;
-        #((100 + $urandom % 9000) * 1ps);
-        if (now_ps() % 2000 == 0)
-          #1ps;
-        en = 1'b1;
-      end else begin
-        next = $urandom;
-        skew_ps = $urandom % 300;
-        if ((now_ps() + skew_ps) % 2000 == 0)
-          skew_ps++;
-        sel[0] = next[0];
-        #(skew_ps * 1ps) sel[1] = next[1];
-      end
-    end
-  endtask
-
-  // Slower random events, often long enough apart for the route to settle. en falls for 0.1 to
-  // 40 ns, so for fewer clock edges than the synchroniser depth as often as for more.
-  task automatic random_events(input int count);
-    int wait_ps, skew_ps;
-    logic [1:0] next;
-    for (int k = 0; k < count; k++) begin
-      wait_ps = 100 + $urandom % 40000;
-      if ((now_ps() + wait_ps) % 2000 == 0)
-        wait_ps++;
-      #(wait_ps * 1ps);
-      if ($urandom % 8 == 0) begin
-        en = 1'b0;
-        #((100 + $urandom % 40000) * 1ps);
+        #((100 + $urandom % low_spread_ps) * 1ps);
         if (now_ps() % 2000 == 0)
           #1ps;
         en = 1'b1;
@@ -429,10 +406,12 @@ module sp4t_sequencer_tb;
       deposit(k % 2, $urandom);
 
     settle_on(0);
-    random_edges(3000);
+    random_events(3000, 1, 12000, 20, 9000);
 
     settle_on(2);
-    random_events(3000);
+    // slower events, often long enough apart for the route to settle, and en low for fewer
+    // clock edges than the synchroniser depth as often as for more
+    random_events(3000, 100, 40000, 8, 40000);
 
     en = 1'b0;
     sel = 2'bxx;
