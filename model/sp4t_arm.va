@@ -6,6 +6,7 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     inout com, rf, g_ser, g_shi, g_sho, vss;
     electrical com, rf, g_ser, g_shi, g_sho, vss;
     electrical gate_ser, gate_shi, gate_sho;
+    electrical substrate_series, substrate_common, substrate_throw, substrate_inner, substrate_output;
 
     // gate drive
     parameter real supply_voltage = 1.2 from (0:inf);                 // V, gate of an on device
@@ -21,6 +22,10 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     parameter real series_on_capacitance = 0;                         // F
     parameter real series_off_conductance = 0;                        // S
     parameter real series_off_capacitance = 50e-15;                   // F
+    parameter real series_on_substrate_capacitance = 0;               // F
+    parameter real series_on_substrate_resistance = 0;                // ohm
+    parameter real series_off_substrate_capacitance = 0;
+    parameter real series_off_substrate_resistance = 0;
 
     // series junctions to substrate, at com and at rf
     parameter real series_common_on_conductance = 0;                  // S
@@ -31,6 +36,14 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     parameter real series_throw_on_capacitance = 0;
     parameter real series_throw_off_conductance = 0;
     parameter real series_throw_off_capacitance = 0;
+    parameter real series_common_on_substrate_capacitance = 0;        // F
+    parameter real series_common_on_substrate_resistance = 0;         // ohm
+    parameter real series_common_off_substrate_capacitance = 0;
+    parameter real series_common_off_substrate_resistance = 0;
+    parameter real series_throw_on_substrate_capacitance = 0;
+    parameter real series_throw_on_substrate_resistance = 0;
+    parameter real series_throw_off_substrate_capacitance = 0;
+    parameter real series_throw_off_substrate_resistance = 0;
 
     // shunt devices, rf to vss, junctions included
     parameter real inner_shunt_on_resistance = 12 from (0:inf);       // ohm
@@ -41,6 +54,14 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     parameter real output_shunt_on_capacitance = 0;
     parameter real output_shunt_off_conductance = 0;
     parameter real output_shunt_off_capacitance = 50e-15;
+    parameter real inner_shunt_on_substrate_capacitance = 0;          // F
+    parameter real inner_shunt_on_substrate_resistance = 0;           // ohm
+    parameter real inner_shunt_off_substrate_capacitance = 0;
+    parameter real inner_shunt_off_substrate_resistance = 0;
+    parameter real output_shunt_on_substrate_capacitance = 0;
+    parameter real output_shunt_on_substrate_resistance = 0;
+    parameter real output_shunt_off_substrate_capacitance = 0;
+    parameter real output_shunt_off_substrate_resistance = 0;
 
     // wiring and throw bias
     parameter real coupling_capacitance = 0;                          // F, com to rf
@@ -51,6 +72,7 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     real on_ser, on_shi, on_sho;
     real g_series, c_series, g_common, c_common, g_throw, c_throw;
     real g_inner, c_inner, g_output, c_output;
+    real c_substrate, tau_substrate;
 
     // ln(1 + e^x), written so that it cannot overflow
     analog function real softplus;
@@ -99,27 +121,57 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
         on_shi = on_share(V(gate_shi, vss), threshold_voltage, threshold_slope, supply_voltage);
         on_sho = on_share(V(gate_sho, vss), threshold_voltage, threshold_slope, supply_voltage);
 
+        // Each element carries a substrate branch, a capacitance behind a resistance with
+        // Y = jwC / (1 + jwRC). The branch's node holds the voltage across that capacitance
+        // (V = Vc + RC dVc/dt) through a unit conductance to vss that carries no current, so the
+        // branch stays defined where its capacitance is zero.
+
         // series device
         g_series = between(series_off_conductance, 1 / series_on_resistance, on_ser);
         c_series = between(series_off_capacitance, series_on_capacitance, on_ser);
         I(com, rf) <+ g_series * V(com, rf) + ddt(c_series * V(com, rf));
+        c_substrate = between(series_off_substrate_capacitance, series_on_substrate_capacitance, on_ser);
+        tau_substrate = between(series_off_substrate_capacitance * series_off_substrate_resistance,
+            series_on_substrate_capacitance * series_on_substrate_resistance, on_ser);
+        I(substrate_series, vss) <+ V(substrate_series, vss) - V(com, rf) + ddt(tau_substrate * V(substrate_series, vss));
+        I(com, rf) <+ ddt(c_substrate * V(substrate_series, vss));
 
         g_common = between(series_common_off_conductance, series_common_on_conductance, on_ser);
         c_common = between(series_common_off_capacitance, series_common_on_capacitance, on_ser);
         I(com, vss) <+ g_common * V(com, vss) + ddt(c_common * V(com, vss));
+        c_substrate = between(series_common_off_substrate_capacitance, series_common_on_substrate_capacitance, on_ser);
+        tau_substrate = between(series_common_off_substrate_capacitance * series_common_off_substrate_resistance,
+            series_common_on_substrate_capacitance * series_common_on_substrate_resistance, on_ser);
+        I(substrate_common, vss) <+ V(substrate_common, vss) - V(com, vss) + ddt(tau_substrate * V(substrate_common, vss));
+        I(com, vss) <+ ddt(c_substrate * V(substrate_common, vss));
 
         g_throw = between(series_throw_off_conductance, series_throw_on_conductance, on_ser);
         c_throw = between(series_throw_off_capacitance, series_throw_on_capacitance, on_ser);
         I(rf, vss) <+ g_throw * V(rf, vss) + ddt(c_throw * V(rf, vss));
+        c_substrate = between(series_throw_off_substrate_capacitance, series_throw_on_substrate_capacitance, on_ser);
+        tau_substrate = between(series_throw_off_substrate_capacitance * series_throw_off_substrate_resistance,
+            series_throw_on_substrate_capacitance * series_throw_on_substrate_resistance, on_ser);
+        I(substrate_throw, vss) <+ V(substrate_throw, vss) - V(rf, vss) + ddt(tau_substrate * V(substrate_throw, vss));
+        I(rf, vss) <+ ddt(c_substrate * V(substrate_throw, vss));
 
         // shunts
         g_inner = between(inner_shunt_off_conductance, 1 / inner_shunt_on_resistance, on_shi);
         c_inner = between(inner_shunt_off_capacitance, inner_shunt_on_capacitance, on_shi);
         I(rf, vss) <+ g_inner * V(rf, vss) + ddt(c_inner * V(rf, vss));
+        c_substrate = between(inner_shunt_off_substrate_capacitance, inner_shunt_on_substrate_capacitance, on_shi);
+        tau_substrate = between(inner_shunt_off_substrate_capacitance * inner_shunt_off_substrate_resistance,
+            inner_shunt_on_substrate_capacitance * inner_shunt_on_substrate_resistance, on_shi);
+        I(substrate_inner, vss) <+ V(substrate_inner, vss) - V(rf, vss) + ddt(tau_substrate * V(substrate_inner, vss));
+        I(rf, vss) <+ ddt(c_substrate * V(substrate_inner, vss));
 
         g_output = between(output_shunt_off_conductance, 1 / output_shunt_on_resistance, on_sho);
         c_output = between(output_shunt_off_capacitance, output_shunt_on_capacitance, on_sho);
         I(rf, vss) <+ g_output * V(rf, vss) + ddt(c_output * V(rf, vss));
+        c_substrate = between(output_shunt_off_substrate_capacitance, output_shunt_on_substrate_capacitance, on_sho);
+        tau_substrate = between(output_shunt_off_substrate_capacitance * output_shunt_off_substrate_resistance,
+            output_shunt_on_substrate_capacitance * output_shunt_on_substrate_resistance, on_sho);
+        I(substrate_output, vss) <+ V(substrate_output, vss) - V(rf, vss) + ddt(tau_substrate * V(substrate_output, vss));
+        I(rf, vss) <+ ddt(c_substrate * V(substrate_output, vss));
 
         // wiring and bias
         I(com, rf) <+ ddt(coupling_capacitance * V(com, rf));

@@ -5,6 +5,9 @@ source [file join [file dirname [file normalize [info script]]] wavedata.tcl]
 namespace eval ::model {
     variable pi 3.14159265358979323846
     variable frequency 10e9
+
+    # The substrate branches are fitted at two frequencies, the upper one the row's.
+    variable fit_frequencies {2e9 10e9}
     variable roles {ser shi sho}
     variable role_names {ser series shi inner_shunt sho output_shunt}
     variable states {on off}
@@ -339,10 +342,11 @@ proc ::model::block {name arms wiring arm role prefix} {
     return [join $lines \n]
 }
 
-# Admittances at 10 GHz: every device on and off, the series devices driven from each end
+# Admittances at the fit frequencies: every device on and off, the series devices driven from
+# each end
 proc ::model::admittance_deck {arms wiring} {
-    variable frequency
-    set lines [list [header "sp4t_core model fit: device admittances at 10 GHz"]]
+    variable fit_frequencies
+    set lines [list [header "sp4t_core model fit: device admittances at 2 and 10 GHz"]]
     lappend lines "vdd vdd 0 {vdd}"
     # Each gate has a driver output of its own, as in the core.
     foreach {state level} {on 0 off "{vdd}"} {
@@ -377,11 +381,14 @@ proc ::model::admittance_deck {arms wiring} {
         lappend sources vbias_$node
     }
 
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "ac lin 1 $frequency $frequency"
-    foreach source $sources {
-        lappend lines "let current_real = real(-$source#branch)"
-        lappend lines "let current_imaginary = imag(-$source#branch)"
-        lappend lines "echo \"current $source \$&current_real \$&current_imaginary\""
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    foreach frequency $fit_frequencies {
+        lappend lines "ac lin 1 $frequency $frequency"
+        foreach source $sources {
+            lappend lines "let current_real = real(-$source#branch)"
+            lappend lines "let current_imaginary = imag(-$source#branch)"
+            lappend lines "echo \"current $source $frequency \$&current_real \$&current_imaginary\""
+        }
     }
     lappend lines "quit 0" ".endc" ".end" ""
     return [join $lines \n]
@@ -467,13 +474,15 @@ proc ::model::va_names {} {
     set names {threshold_voltage threshold_slope gate_resistance series_gate_time_constant
         inner_shunt_gate_time_constant output_shunt_gate_time_constant}
     foreach state {on off} {
-        foreach quantity {conductance capacitance} {
+        foreach quantity {conductance capacitance substrate_capacitance substrate_resistance} {
             lappend names series_common_${state}_$quantity series_throw_${state}_$quantity
         }
     }
     foreach device {series inner_shunt output_shunt} {
         lappend names ${device}_on_resistance ${device}_on_capacitance \
-                ${device}_off_conductance ${device}_off_capacitance
+                ${device}_on_substrate_capacitance ${device}_on_substrate_resistance \
+                ${device}_off_conductance ${device}_off_capacitance \
+                ${device}_off_substrate_capacitance ${device}_off_substrate_resistance
     }
     lappend names coupling_capacitance line_capacitance bias_conductance bias_capacitance
     return $names
@@ -539,20 +548,27 @@ proc ::model::simulate {directory name deck} {
 
 # Reading results
 
-proc ::model::currents {text sources} {
+# Currents as source -> frequency -> {real imaginary}
+proc ::model::currents {text sources frequencies} {
     set currents {}
     foreach line [split $text \n] {
-        if {[regexp {^current (\S+) (\S+) (\S+)\s*$} $line -> source real imaginary]} {
-            if {![string is double -strict $real] || ![string is double -strict $imaginary]
-                    || ![wavedata::finite $real] || ![wavedata::finite $imaginary]} {
-                error "current of $source is not a number: \"$real $imaginary\""
-            }
-            dict set currents $source [list $real $imaginary]
+        if {![string match "current *" $line]} {
+            continue
         }
+        if {![regexp {^current (\S+) (\S+) (\S+) (\S+)\s*$} $line -> source frequency real imaginary]} {
+            error "garbled current line: \"$line\""
+        }
+        if {![string is double -strict $real] || ![string is double -strict $imaginary]
+                || ![wavedata::finite $real] || ![wavedata::finite $imaginary]} {
+            error "current of $source is not a number: \"$real $imaginary\""
+        }
+        dict set currents $source $frequency [list $real $imaginary]
     }
     foreach source $sources {
-        if {![dict exists $currents $source]} {
-            error "no current of $source in the simulation's output"
+        foreach frequency $frequencies {
+            if {![dict exists $currents $source $frequency]} {
+                error "no current of $source at $frequency Hz in the simulation's output"
+            }
         }
     }
     return $currents
@@ -582,6 +598,48 @@ proc ::model::parts {admittance frequency} {
     variable pi
     lassign $admittance real imaginary
     list $real [expr {$imaginary / (2.0 * $pi * $frequency)}]
+}
+
+# An element's admittance at two frequencies as a conductance and a capacitance in parallel
+# with a substrate branch, a capacitance behind a resistance:
+#   Y = G + jwC + jwCs / (1 + jwRsCs)
+# The branch's time constant comes from the drop in capacitance against the rise in
+# conductance, and the fit matches both admittances exactly. Returns {G C Cs Rs}.
+proc ::model::substrate_fit {low high low_frequency high_frequency what} {
+    variable pi
+    lassign [parts $low $low_frequency] low_conductance low_capacitance
+    lassign [parts $high $high_frequency] high_conductance high_capacitance
+    set rise [expr {$high_conductance - $low_conductance}]
+    set drop [expr {$low_capacitance - $high_capacitance}]
+    if {$rise == 0.0 || $drop / $rise <= 0.0} {
+        error "$what fits no substrate branch: its conductance moves by $rise S\
+                and its capacitance by [expr {-$drop}] F from $low_frequency to $high_frequency Hz"
+    }
+    set tau [expr {$drop / $rise}]
+    set low_omega [expr {2.0 * $pi * $low_frequency}]
+    set high_omega [expr {2.0 * $pi * $high_frequency}]
+    set low_share [expr {1.0 / (1.0 + ($low_omega * $tau) ** 2)}]
+    set high_share [expr {1.0 / (1.0 + ($high_omega * $tau) ** 2)}]
+    set branch_capacitance [expr {$drop / ($low_share - $high_share)}]
+    set conductance [expr {$high_conductance
+            - $branch_capacitance * $tau * $high_omega ** 2 * $high_share}]
+    set capacitance [expr {$high_capacitance - $branch_capacitance * $high_share}]
+    list $conductance $capacitance $branch_capacitance [expr {$tau / $branch_capacitance}]
+}
+
+# A substrate branch to ground must be a positive capacitance and resistance. The series
+# device's through element may have a negative one, the pi image of the body resistance that
+# its two junctions share. Every element's own capacitance must be positive.
+proc ::model::element_fit {low high low_frequency high_frequency what to_ground} {
+    set fitted [substrate_fit $low $high $low_frequency $high_frequency $what]
+    lassign $fitted conductance capacitance branch_capacitance branch_resistance
+    if {$capacitance <= 0.0} {
+        error "$what has a capacitance of $capacitance F beside its substrate branch"
+    }
+    if {$to_ground && $branch_capacitance <= 0.0} {
+        error "$what has a substrate branch of $branch_capacitance F and $branch_resistance ohm to ground"
+    }
+    return $fitted
 }
 
 proc ::model::on_resistance {conductance what} {
@@ -713,7 +771,7 @@ proc ::model::loss_curve {path} {
 # Fit
 
 proc ::model::fit {directory core vdd} {
-    variable frequency
+    variable fit_frequencies
     set arms [arms $core]
     set wiring [wiring $core $arms]
     set parameters [dict create]
@@ -735,50 +793,51 @@ proc ::model::fit {directory core vdd} {
     foreach node {com rf1 rf2 rf3 rf4} {
         lappend sources vbias_$node
     }
-    set currents [currents [simulate $directory admittance [admittance_deck $arms $wiring]] $sources]
+    set currents [currents [simulate $directory admittance [admittance_deck $arms $wiring]] \
+            $sources $fit_frequencies]
+    lassign $fit_frequencies low_frequency high_frequency
 
     foreach arm {1 2 3 4} {
         foreach state {on off} {
-            set prefix v${state}_ser$arm
-            set y11 [dict get $currents ${prefix}_common_common]
-            set y21 [dict get $currents ${prefix}_common_throw]
-            set y12 [dict get $currents ${prefix}_throw_common]
-            set y22 [dict get $currents ${prefix}_throw_throw]
-            lassign [pi_network $y11 $y12 $y21 $y22] through common throw
-            lassign [parts $through $frequency] conductance capacitance
-            if {$state eq "on"} {
-                dict set parameters arm$arm series_on_resistance \
-                        [on_resistance $conductance "series device of arm $arm"]
-                dict set parameters arm$arm series_on_capacitance $capacitance
-            } else {
-                dict set parameters arm$arm series_off_conductance $conductance
-                dict set parameters arm$arm series_off_capacitance $capacitance
+            # each element's admittance at the two frequencies
+            set elements {}
+            foreach f $fit_frequencies {
+                set prefix v${state}_ser$arm
+                set matrix [lmap ends {common_common throw_common common_throw throw_throw} {
+                    dict get $currents ${prefix}_$ends $f
+                }]
+                lassign [pi_network {*}$matrix] through common throw
+                dict lappend elements series $through
+                dict lappend elements series_common $common
+                dict lappend elements series_throw $throw
+                dict lappend elements inner_shunt [dict get $currents v${state}_shi${arm}_throw_throw $f]
+                dict lappend elements output_shunt [dict get $currents v${state}_sho${arm}_throw_throw $f]
             }
-            foreach side {common throw} {
-                lassign [parts [set $side] $frequency] conductance capacitance
-                dict set parameters arm$arm series_${side}_${state}_conductance $conductance
-                dict set parameters arm$arm series_${side}_${state}_capacitance $capacitance
-            }
-            foreach {role device} {shi inner_shunt sho output_shunt} {
-                lassign [parts [dict get $currents v${state}_$role${arm}_throw_throw] $frequency] \
-                        conductance capacitance
-                if {$state eq "on"} {
-                    dict set parameters arm$arm ${device}_on_resistance \
-                            [on_resistance $conductance "$device device of arm $arm"]
-                    dict set parameters arm$arm ${device}_on_capacitance $capacitance
+
+            dict for {element admittances} $elements {
+                set what "[string map {_ " "} $element] of arm $arm, $state"
+                lassign [element_fit {*}$admittances $low_frequency $high_frequency $what \
+                        [expr {$element ne "series"}]] conductance capacitance branch_capacitance branch_resistance
+                set name ${element}_$state
+                if {$state eq "on" && $element in {series inner_shunt output_shunt}} {
+                    dict set parameters arm$arm ${name}_resistance [on_resistance $conductance $what]
                 } else {
-                    dict set parameters arm$arm ${device}_off_conductance $conductance
-                    dict set parameters arm$arm ${device}_off_capacitance $capacitance
+                    dict set parameters arm$arm ${name}_conductance $conductance
                 }
+                dict set parameters arm$arm ${name}_capacitance $capacitance
+                dict set parameters arm$arm ${name}_substrate_capacitance $branch_capacitance
+                dict set parameters arm$arm ${name}_substrate_resistance $branch_resistance
             }
         }
-        lassign [parts [dict get $currents vbias_rf$arm] $frequency] conductance capacitance
+
+        # The bias resistors have no substrate branch and are taken at 10 GHz.
+        lassign [parts [dict get $currents vbias_rf$arm $high_frequency] $high_frequency] conductance capacitance
         dict set parameters arm$arm bias_conductance $conductance
         dict set parameters arm$arm bias_capacitance $capacitance
         dict set parameters arm$arm coupling_capacitance [dict get $wiring coupling $arm]
         dict set parameters arm$arm line_capacitance [dict get $wiring line $arm]
     }
-    lassign [parts [dict get $currents vbias_com] $frequency] conductance capacitance
+    lassign [parts [dict get $currents vbias_com $high_frequency] $high_frequency] conductance capacitance
     if {$conductance <= 0.0} {
         error "the common bias resistor has a conductance of $conductance S"
     }
