@@ -160,6 +160,77 @@ test parts-capacitance {susceptance over 2 pi f} -body {
     }
 } -result {0.0005 1.1e-14}
 
+# Substrate branch
+
+# Admittance of G + jwC + jwCs / (1 + jwRsCs) at a frequency, as {real imaginary}
+proc branch_admittance {conductance capacitance branch_capacitance branch_resistance frequency} {
+    set omega [expr {2 * $::model::pi * $frequency}]
+    set tau [expr {$branch_resistance * $branch_capacitance}]
+    set denominator [expr {1 + ($omega * $tau) ** 2}]
+    list [expr {$conductance + $branch_capacitance * $tau * $omega ** 2 / $denominator}] \
+            [expr {$omega * $capacitance + $omega * $branch_capacitance / $denominator}]
+}
+
+proc fit_known {values {low_frequency 2e9} {high_frequency 10e9}} {
+    set low [branch_admittance {*}$values $low_frequency]
+    set high [branch_admittance {*}$values $high_frequency]
+    lassign [::model::substrate_fit $low $high $low_frequency $high_frequency test] \
+            conductance capacitance branch_capacitance branch_resistance
+    list [near $conductance [lindex $values 0] 1e-6] [near $capacitance [lindex $values 1] 1e-6] \
+            [near $branch_capacitance [lindex $values 2] 1e-6] [near $branch_resistance [lindex $values 3] 1e-6]
+}
+
+test substrate-fit-junction {a junction with 40 uS, 6 fF and 18 fF behind 550 ohm} -body {
+    fit_known {40e-6 6e-15 18e-15 550}
+} -result {1 1 1 1}
+
+test substrate-fit-shunt {an on shunt with 8.3 ohm, 27 fF and 11 fF behind 870 ohm} -body {
+    fit_known {0.12 27e-15 11e-15 870}
+} -result {1 1 1 1}
+
+test substrate-fit-other-frequencies {the same junction fitted at 1 and 6 GHz} -body {
+    fit_known {40e-6 6e-15 18e-15 550} 1e9 6e9
+} -result {1 1 1 1}
+
+test substrate-fit-negative {a through element's negative branch keeps its sign} -body {
+    fit_known {-20e-6 17e-15 -8e-15 -1200}
+} -result {1 1 1 1}
+
+test substrate-fit-swapped {the two frequencies given in the other order give the same fit} -body {
+    set values {40e-6 6e-15 18e-15 550}
+    set low [branch_admittance {*}$values 2e9]
+    set high [branch_admittance {*}$values 10e9]
+    lmap first [::model::substrate_fit $low $high 2e9 10e9 test] \
+            second [::model::substrate_fit $high $low 10e9 2e9 test] {near $second $first 1e-9}
+} -result {1 1 1 1}
+
+test substrate-fit-no-pole {a capacitance that rises with the conductance fails} -body {
+    ::model::substrate_fit {1e-4 0.001} {5e-4 0.01} 2e9 10e9 "inner shunt of arm 1, off"
+} -returnCodes error -match glob -result {inner shunt of arm 1, off fits no substrate branch*}
+
+test substrate-fit-flat {an admittance that does not move fails} -body {
+    ::model::substrate_fit {1e-4 0.002} {1e-4 0.01} 2e9 10e9 test
+} -returnCodes error -match glob -result {test fits no substrate branch*}
+
+test element-fit-ground {a negative branch to ground fails} -body {
+    set values {-20e-6 17e-15 -8e-15 -1200}
+    ::model::element_fit [branch_admittance {*}$values 2e9] [branch_admittance {*}$values 10e9] \
+            2e9 10e9 "series common of arm 2, off" 1
+} -returnCodes error -match glob -result {series common of arm 2, off has a substrate branch of -8*}
+
+test element-fit-through {the same branch between com and the throw is kept} -body {
+    set values {-20e-6 17e-15 -8e-15 -1200}
+    set fitted [::model::element_fit [branch_admittance {*}$values 2e9] [branch_admittance {*}$values 10e9] \
+            2e9 10e9 "series of arm 2, off" 0]
+    near [lindex $fitted 3] -1200 1e-6
+} -result 1
+
+test element-fit-capacitance {a negative capacitance beside the branch fails} -body {
+    set values {40e-6 -3e-15 18e-15 550}
+    ::model::element_fit [branch_admittance {*}$values 2e9] [branch_admittance {*}$values 10e9] \
+            2e9 10e9 "output shunt of arm 4, on" 1
+} -returnCodes error -match glob -result {output shunt of arm 4, on has a capacitance of -3*}
+
 # Threshold
 
 proc softplus_sweep {threshold slope} {
@@ -267,16 +338,32 @@ test worst-error-mismatch {selections that differ fail} -body {
 
 # Simulation output
 
-test currents-read {currents of named sources} -body {
-    ::model::currents "x\ncurrent va 0.1 -2e-3\ncurrent vb 1e-4 5e-4\n" {va vb}
-} -result {va {0.1 -2e-3} vb {1e-4 5e-4}}
+proc read_case {name} {
+    set channel [open [case $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test currents-read {currents of named sources at each frequency} -body {
+    set currents [::model::currents [read_case admittance_output.log] {von_shi1_throw_throw vbias_rf1} {2e9 10e9}]
+    list [dict get $currents von_shi1_throw_throw 10e9] [dict get $currents vbias_rf1 2e9]
+} -result {{0.12032505 0.0021762} {4.752e-05 4.42e-06}}
 
 test currents-missing {a source without its line fails} -body {
-    ::model::currents "current va 0.1 -2e-3\n" {va vb}
-} -returnCodes error -result {no current of vb in the simulation's output}
+    ::model::currents [read_case admittance_output.log] {von_shi1_throw_throw von_sho1_throw_throw} {2e9 10e9}
+} -returnCodes error -result {no current of von_sho1_throw_throw at 2e9 Hz in the simulation's output}
+
+test currents-missing-frequency {a source without its upper frequency fails} -body {
+    ::model::currents [read_case admittance_one_frequency.log] {von_shi1_throw_throw} {2e9 10e9}
+} -returnCodes error -result {no current of von_shi1_throw_throw at 10e9 Hz in the simulation's output}
+
+test currents-garbled {a current line without its imaginary part fails} -body {
+    ::model::currents [read_case admittance_garbled.log] {von_shi1_throw_throw} {2e9 10e9}
+} -returnCodes error -match glob -result {garbled current line: "current von_shi1_throw_throw 10e9 0.12032505"}
 
 test currents-nan {a current that is no number fails} -body {
-    ::model::currents "current va nan 0.0\n" {va}
+    ::model::currents "current va 10e9 nan 0.0\n" {va} {10e9}
 } -returnCodes error -match glob -result {current of va is not a number*}
 
 test loss-curve-missing {a missing loss file fails} -body {
@@ -326,6 +413,23 @@ test figures-units {names carry their units and values are scaled to them} -body
     list [dict get $figures arm1_series_off_capacitance_ff] [dict get $figures arm1_series_gate_time_constant_ns] \
             [dict get $figures common_capacitance_ff] [dict get $figures common_bias_resistance_kohm]
 } -result {1 0.5 20 20}
+
+test va-names-in-model {every fitted parameter is a parameter of the Verilog-A module} -body {
+    set channel [open [file join $root model sp4t_arm.va] r]
+    set text [read $channel]
+    close $channel
+    set declared [regexp -all -inline -line {^\s*parameter real (\w+)} $text]
+    set declared [lmap {- name} $declared {set name}]
+    lmap name [::model::va_names] {expr {$name in $declared ? [continue] : $name}}
+} -result {}
+
+test figures-substrate-units {a substrate branch prints in fF and ohm} -body {
+    set parameters [fitted {0.5e-9 0.5e-9 0.5e-9 0.5e-9}]
+    dict set parameters arm1 series_off_substrate_capacitance -8e-15
+    dict set parameters arm1 series_off_substrate_resistance -1200
+    set figures [::model::unit_figures $parameters]
+    list [dict get $figures arm1_series_off_substrate_capacitance_ff] [dict get $figures arm1_series_off_substrate_resistance_ohm]
+} -result {-8 -1200}
 
 # Command line and ngspice
 
