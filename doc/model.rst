@@ -29,16 +29,27 @@ the threshold and linear above it, zero at 0 V and one at the supply:
    F(v) = \ln\left(1 + e^{(v - V_t)/n}\right), \qquad
    s = \frac{F(V_{gate}) - F(0)}{F(V_{dd}) - F(0)}
 
-Every element then runs from its off value to its on value, ``x = x_off + (x_on - x_off) s``,
-and carries a conductance in parallel with a capacitance. The series device sits between
-``com`` and ``rf`` as a pi network, and each shunt is one admittance from ``rf`` to vss:
+Every element then runs from its off value to its on value, ``x = x_off + (x_on - x_off) s``.
+The series device sits between ``com`` and ``rf`` as a pi network of three elements (the
+through element and one junction at each end), and each shunt is one element from ``rf`` to
+vss. Each element is a conductance and a capacitance in parallel with a substrate branch, a
+capacitance behind a resistance:
 
 .. math::
 
-   I_{com \to rf} = G_{ser}(s) V + \frac{d}{dt}\left(C_{ser}(s) V\right)
+   Y = G + j\omega C + \frac{j\omega C_{sub}}{1 + j\omega R_{sub} C_{sub}}
 
-with ``G = 1/R_on`` in the on state. The capacitances are written as charges, ``ddt(C V)``, so
-that charge is kept while a gate moves. The wiring between ``com`` and the throw, the line's
+with ``G = 1/R_on`` for the channel of an on device. In the time domain the branch has a node
+of its own that holds the voltage across its capacitance:
+
+.. math::
+
+   V = V_{sub} + \tau \frac{dV_{sub}}{dt}, \qquad \tau = R_{sub} C_{sub}, \qquad
+   I = G V + \frac{d}{dt}\left(C V\right) + \frac{d}{dt}\left(C_{sub} V_{sub}\right)
+
+The model interpolates ``C_sub`` and ``tau`` between the states, so the branch stays defined
+where a capacitance is zero. The capacitances are written as charges, ``ddt(C V)``, so that
+charge is kept while a gate moves. The wiring between ``com`` and the throw, the line's
 capacitance to ground and the throw's bias resistor are fixed elements of the arm.
 
 We avoid ``transition``, ``cross``, ``timer``, ``idtmod`` and ``absdelay``, because OpenVAF
@@ -80,11 +91,11 @@ overstates its coupling by a few percent of some tens of aF. Any element other t
 
 Four kinds of block simulation are run at the corner:
 
-1. **Admittances at 10 GHz.** Every device with its gate driven to the on level (driver input
-   low) and to the off level (driver input high). A series device is driven from each end in
-   turn, which gives its two-port admittance matrix and so its pi network. A shunt is a one-port
-   from the throw. The bias resistors of ``com`` and of each throw are one-ports too. Each
-   admittance ``G + jB`` becomes a conductance ``G`` and a capacitance ``B / (2 pi 10 GHz)``.
+1. **Admittances at 2 and 10 GHz.** Every device with its gate driven to the on level
+   (driver input low) and to the off level (driver input high). A series device is driven from
+   each end in turn, which gives its two-port admittance matrix and so its pi network. A shunt
+   is a one-port from the throw. The bias resistors of ``com`` and of each throw are one-ports
+   too, and are taken as a conductance and a capacitance at 10 GHz.
 2. **Channel conductance.** Arm 1's series device with 10 mV across it and its gate swept from
    0 V to the supply. The threshold is where the tangent at the steepest point reaches zero, and
    the slope is taken between 200 mV and 100 mV below it.
@@ -92,6 +103,30 @@ Four kinds of block simulation are run at the corner:
 4. **Gate steps.** All twelve gates through their drivers and gate resistors, turned on at 1 ns
    and off at 16 ns with 150 ps input edges, with the channel ends grounded. Each edge's time
    constant is its 10% to 90% time over ln 9, and the model takes the mean of the two edges.
+
+Each device element is fitted to its two admittances exactly. With ``C = B / omega`` at each
+frequency, a single pole moves capacitance into conductance, so the branch's time constant is
+the drop in capacitance over the rise in conductance from 2 to 10 GHz:
+
+.. math::
+
+   \tau = \frac{C(2\,\mathrm{GHz}) - C(10\,\mathrm{GHz})}{G(10\,\mathrm{GHz}) - G(2\,\mathrm{GHz})}
+
+``C_sub`` follows from the rise in conductance, and ``G`` and ``C`` are what remains at 10 GHz,
+so the model still equals the extraction there. For example, the off junction of arm 1's
+series device at ``com`` (tt) goes from 72.3 uS and 23.99 fF at 2 GHz to 559.9 uS and 19.23 fF
+at 10 GHz, which gives a time constant of 9.76 ps (a corner near 16 GHz), 18.4 fF behind
+530 ohm, and 44.3 uS with 5.86 fF beside it.
+
+The fit stops when an element has no single pole (the capacitance does not fall while the
+conductance rises), when the capacitance beside a branch is not positive, and when a branch to
+ground has a capacitance that is not positive. The through element of a series device comes
+out with a negative branch (about -8 fF behind -1.2 kOhm) in both states, and the fit accepts
+it. We read it as the pi image of the substrate network that the device's two junctions share.
+Two capacitances to one resistance to ground form a T, and the pi network of a T has a through
+element with a negative real part. Together the three elements equal the device's own pi
+network at both fit frequencies. The passivity of the model between and beyond them was not
+checked separately.
 
 The bench then runs the ``.sp`` analysis of the insertion loss row (matching inductor at
 ``com``, the drivers, 50 ohm ports, 45 points from 1 to 12 GHz, four selections) twice, once on
@@ -107,17 +142,81 @@ without a rise stops the bench with a non-zero exit.
 ``model/parameters_tt.txt``, which is committed.
 
 Because each block is a piece of the extracted netlist and the pieces add up to the whole, the
-model at the fit frequency is the extraction rearranged, and the error at 10 GHz stays below
-0.001 dB. Away from 10 GHz it grows, as the record below shows.
+model at the fit frequencies is the extraction rearranged, and the error at 10 GHz stays below
+0.001 dB. Between and around them the substrate branch carries it, as the record below shows.
+
+Where the loss comes from
+-------------------------
+
+We swept the admittances of every device from 0.1 to 20 GHz (20 points a decade) with the fit's
+own block deck at tt, on and off, once with the kit's RF card (``rfmode=1``, as the extraction
+has it) and once with ``rfmode=0``. This was a scratch run on the tree of the model bench, and
+the deck is not part of the project. Arm 1, off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - 0.1 GHz
+     - 1 GHz
+     - 2.5 GHz
+     - 10 GHz
+     - 15.9 GHz
+     - 10 GHz, ``rfmode=0``
+   * - series junction at ``com``: conductance (uS), capacitance (fF)
+     - 3.4, 43.0
+     - 48.8, 25.9
+     - 87.7, 23.6
+     - 562, 19.2
+     - 1015, 15.4
+     - 46.3, 24.1
+   * - series through element: conductance (uS), capacitance (fF)
+     - -1.6, 0.7
+     - -22.5, 8.6
+     - -40.0, 9.7
+     - -251, 11.7
+     - -449, 13.4
+     - -21.5, 9.8
+   * - inner shunt: conductance (uS), capacitance (fF)
+     - 2.0, 44.9
+     - 26.8, 35.4
+     - 48.7, 34.2
+     - 319, 31.7
+     - 581, 29.6
+     - 25.0, 34.8
+   * - throw bias resistor: conductance (uS)
+     - 47.5
+     - 47.5
+     - 47.5
+     - 47.6
+     - 47.7
+     - 47.6
+
+Two mechanisms show. Below about 1 GHz each gate is held to its driver through the 7 kOhm
+resistor, so the gate capacitance sits to ground and the element's capacitance is high. Above
+that the gate floats, and the element settles at some tens of uS, a plateau that ``rfmode=0``
+keeps up to 20 GHz. Above 2 GHz the RF card adds a loss that grows nearly as the square of
+frequency, with a corner near 16 GHz. We put it down to the card's substrate network (the body
+and junction resistances behind the junction and channel capacitances), although the card also
+adds gate resistance and the two were not simulated apart. This second term carries almost all
+of the loss at 10 GHz, and a conductance fixed at its 10 GHz value put more than ten times the
+real loss at 1 GHz. The on devices show the same rise on top of their channel conductance, and
+the bias resistors change by less than 0.3% over the band.
+
+The substrate branch carries the second mechanism, and the first is the constant conductance
+beside it. Fitted at 2 and 10 GHz, every element of arm 1 at tt stays within 8 uS of its swept
+conductance from 0.8 to 9 GHz, 18 uS at 12.6 GHz and 75 uS at 17.8 GHz, where the element
+itself has more than 1 mS. Below 0.8 GHz the model keeps the plateau where the gate path falls
+away, so it overstates the conductance by up to 47 uS for an element and the capacitance by up
+to 29 fF at 0.1 GHz. Both are small beside a 50 ohm port at those frequencies.
 
 Fitted parameters
 -----------------
 
-Arm 1 at each corner of the lock, from the record run on commit 7ba4396, whose fit is the model
-bench's. Arm 4 is equal to
-arm 1 within 0.1%, and arms 2 and 3 differ only in their 72 um output shunt (shown) and their
-line capacitance (34.59 fF). The wiring capacitances come from the netlist and so do not change
-with the corner.
+Arm 1 at each corner of the lock, from the record run on commit 972fc8a, whose fit is the model
+bench's. Arm 4 is equal to arm 1 within 0.1%, and arms 2 and 3 differ only in their 72 um output
+shunt (shown) and their line capacitance (34.59 fF). The wiring capacitances come from the
+netlist and so do not change with the corner.
 
 .. list-table::
    :header-rows: 1
@@ -164,72 +263,96 @@ with the corner.
      - 0.810
      - 0.422
      - 0.554
-   * - series on resistance (ohm)
-     - 8.60
-     - 11.80
-     - 9.71
-     - 8.94
-     - 6.98
-   * - series on capacitance (fF)
-     - 14.3
-     - 14.3
-     - 14.1
-     - 14.6
-     - 14.5
-   * - series off conductance (uS)
-     - -250
-     - -289
-     - -256
-     - -246
-     - -217
-   * - series off capacitance (fF)
-     - 11.67
-     - 11.85
-     - 11.68
-     - 11.70
-     - 11.69
+   * - series on: resistance (ohm), capacitance (fF)
+     - 8.59, 20.3
+     - 11.76, 20.9
+     - 9.68, 20.6
+     - 8.92, 19.7
+     - 6.97, 19.7
+   * - series on, substrate branch: capacitance (fF), resistance (ohm)
+     - -8.22, -1193
+     - -9.42, -1111
+     - -8.81, -1073
+     - -7.48, -1467
+     - -7.08, -1334
+   * - series off: conductance (uS), capacitance (fF)
+     - -20.5, 17.49
+     - -18.4, 18.29
+     - -14.8, 18.03
+     - -26.8, 16.68
+     - -23.5, 16.73
+   * - series off, substrate branch: capacitance (fF), resistance (ohm)
+     - -8.11, -1232
+     - -9.31, -1143
+     - -8.67, -1108
+     - -7.43, -1505
+     - -6.92, -1406
    * - series junction at com, off: conductance (uS), capacitance (fF)
-     - 560, 19.2
-     - 649, 20.2
-     - 573, 19.5
-     - 554, 19.0
-     - 483, 18.2
+     - 44.3, 5.86
+     - 40.0, 5.30
+     - 32.0, 4.91
+     - 61.4, 7.52
+     - 50.5, 6.70
+   * - series junction at com, off, substrate branch: capacitance (fF), resistance (ohm)
+     - 18.41, 530
+     - 21.18, 490
+     - 19.68, 477
+     - 16.83, 648
+     - 15.65, 607
    * - series junction at the throw, off: conductance (uS), capacitance (fF)
-     - 471, 16.2
-     - 544, 16.9
-     - 482, 16.4
-     - 467, 16.0
-     - 409, 15.4
+     - 38.4, 4.96
+     - 34.5, 4.47
+     - 27.7, 4.13
+     - 53.4, 6.40
+     - 44.1, 5.70
+   * - series junction at the throw, off, substrate branch: capacitance (fF), resistance (ohm)
+     - 15.45, 631
+     - 17.72, 585
+     - 16.56, 565
+     - 14.09, 777
+     - 13.19, 721
    * - inner shunt on resistance (ohm)
-     - 8.31
-     - 11.36
-     - 9.36
-     - 8.64
-     - 6.75
+     - 8.33
+     - 11.41
+     - 9.39
+     - 8.66
+     - 6.76
    * - inner shunt off: conductance (uS), capacitance (fF)
-     - 318, 31.7
-     - 370, 32.9
-     - 326, 32.0
-     - 316, 31.5
-     - 274, 30.7
+     - 24.2, 23.92
+     - 21.9, 24.18
+     - 17.5, 23.52
+     - 35.2, 24.77
+     - 27.4, 24.00
+   * - inner shunt off, substrate branch: capacitance (fF), resistance (ohm)
+     - 10.61, 898
+     - 12.22, 830
+     - 11.34, 811
+     - 9.69, 1093
+     - 9.01, 1027
    * - output shunt on resistance, 80 um (ohm)
-     - 7.44
-     - 10.15
-     - 8.34
-     - 7.75
-     - 6.05
+     - 7.45
+     - 10.19
+     - 8.37
+     - 7.76
+     - 6.06
    * - output shunt off, 80 um: conductance (uS), capacitance (fF)
-     - 350, 35.0
-     - 408, 36.3
-     - 360, 35.4
-     - 347, 34.8
-     - 300, 33.9
+     - 24.7, 26.19
+     - 22.4, 26.52
+     - 17.8, 25.82
+     - 36.5, 27.04
+     - 28.0, 26.23
+   * - output shunt off, 80 um, substrate branch: capacitance (fF), resistance (ohm)
+     - 11.88, 785
+     - 13.64, 733
+     - 12.65, 719
+     - 10.88, 936
+     - 10.15, 883
    * - output shunt on resistance, 72 um (ohm)
-     - 8.31
-     - 11.36
-     - 9.36
-     - 8.64
-     - 6.75
+     - 8.33
+     - 11.41
+     - 9.39
+     - 8.66
+     - 6.76
    * - coupling capacitance, com to throw (fF)
      - 11.45
      - 11.45
@@ -261,20 +384,23 @@ with the corner.
      - 13.8
      - 18.4
 
-The on-state junctions differ from the off-state ones by 1 to 4% and are in
-``model/parameters_tt.txt``. The series device's off conductance is negative: at 10 GHz its gate
-path (gate-source and gate-drain capacitance through a lossy gate) puts more loss into the two
-shunt elements of the pi than the device has, and the series element takes it back. The three
-elements together are passive. The gate time constants are about a third of the 2.2 ns budget
-of the architecture, because the gate capacitance seen through the 7 kOhm resistor is about
-75 fF rather than the 160 fF that was budgeted.
+The on-state junctions and the substrate branches of the on devices are in
+``model/parameters_tt.txt``. Their branches differ from the off-state ones by a few percent.
+The series device's off conductance is negative, about -20 uS, as its gate path puts more loss
+into the two junctions of the pi than the device has, and its negative substrate branch is the
+image of the shared substrate network described under the fit. The gate time constants are
+about a third of the 2.2 ns budget of the architecture, because the gate capacitance seen
+through the 7 kOhm resistor is about 75 fF rather than the 160 fF that was budgeted.
 
 Agreement with the extraction
 -----------------------------
 
 The specification asks for the model's insertion loss at 10 GHz within 0.3 dB of the extracted
-core's. Each run below is ``signoff sim signoff/waspfourthrow.toml model --corner CORNER``,
-two at a time on one thread each. The worst selection is throw 1 (and 4) at every corner.
+core's. Each run below is ``signoff sim signoff/waspfourthrow.toml model --corner CORNER`` with
+the substrate branches, two at a time on one thread each, on the fit of commit 6dfd239 (tt on its tree before the commit). The
+four selections agree to within 0.0001 dB of each other's error at every corner. The figures
+equal those of the model before the substrate branches to the last digit, because both models
+equal the extraction at 10 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -288,27 +414,27 @@ two at a time on one thread each. The worst selection is throw 1 (and 4) at ever
      - 1.9017 dB
      - 1.9019 dB
      - 0.00013 dB
-     - 6.0 s
+     - 6.8 s
    * - ss_hot
      - 2.2714 dB
      - 2.2716 dB
      - 0.00017 dB
-     - 6.2 s
+     - 7.1 s
    * - ss_cold
      - 2.0013 dB
      - 2.0012 dB
      - 0.00004 dB
-     - 6.1 s
+     - 7.4 s
    * - ff_hot
      - 1.9307 dB
      - 1.9305 dB
      - 0.00014 dB
-     - 7.8 s
+     - 6.7 s
    * - ff_cold
      - 1.6716 dB
      - 1.6717 dB
      - 0.00006 dB
-     - 7.0 s
+     - 6.7 s
 
 At tt the extracted figure equals that of the ``sparam`` bench (1.9017 dB).
 
@@ -319,8 +445,91 @@ Long record
 five corners of the lock and the five crossings of the ranges, with the parameters fitted at
 each. It runs the same ``.sp`` analysis from 0.1 to 20 GHz in 200 points on the model and on the
 extracted core and prints the largest difference in loss over the four selections in each
-band. It was run once on 2026-12-24, on commit 7ba4396, two runs at a time. All ten runs
-finished, in 41 s for the whole record, and no run failed.
+band. It compares loss only, so the model's isolation and return loss over the band have not
+been compared with the extraction.
+
+With the substrate branches it was run on 2026-12-24, on commit 972fc8a, two runs at a time.
+All ten runs finished, in 32 s for the whole record, and no run failed. Every band is within
+0.3 dB at every corner and crossing. The largest error is 0.17 dB from 12 to 20 GHz at
+ff_hot and ff_low_hot, where the single pole fitted at 2 and 10 GHz starts to fall short of the
+substrate loss (75 uS for an element at 17.8 GHz). Below 2 GHz the error stays under 0.08 dB,
+from the gate path's plateau that the model keeps down to 0.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 to 2 GHz
+     - 2 to 6 GHz
+     - 6 to 12 GHz
+     - 12 to 20 GHz
+     - at 10 GHz
+   * - tt
+     - 0.05 dB
+     - 0.01 dB
+     - 0.01 dB
+     - 0.09 dB
+     - 0.0001 dB
+   * - ss_hot
+     - 0.04 dB
+     - 0.01 dB
+     - 0.01 dB
+     - 0.07 dB
+     - 0.0002 dB
+   * - ss_cold
+     - 0.03 dB
+     - 0.00 dB
+     - 0.01 dB
+     - 0.05 dB
+     - 0.0000 dB
+   * - ff_hot
+     - 0.07 dB
+     - 0.02 dB
+     - 0.03 dB
+     - 0.17 dB
+     - 0.0001 dB
+   * - ff_cold
+     - 0.05 dB
+     - 0.01 dB
+     - 0.02 dB
+     - 0.12 dB
+     - 0.0001 dB
+   * - ff_low_hot
+     - 0.07 dB
+     - 0.02 dB
+     - 0.03 dB
+     - 0.17 dB
+     - 0.0002 dB
+   * - ss_bcs_hot
+     - 0.07 dB
+     - 0.02 dB
+     - 0.03 dB
+     - 0.14 dB
+     - 0.0002 dB
+   * - ss_bcs_cold
+     - 0.05 dB
+     - 0.01 dB
+     - 0.02 dB
+     - 0.11 dB
+     - 0.0001 dB
+   * - ff_wcs_hot
+     - 0.04 dB
+     - 0.01 dB
+     - 0.01 dB
+     - 0.08 dB
+     - 0.0001 dB
+   * - ff_wcs_cold
+     - 0.03 dB
+     - 0.00 dB
+     - 0.01 dB
+     - 0.06 dB
+     - 0.0000 dB
+
+Before the substrate branches, every element was a conductance and a capacitance fixed at
+their 10 GHz values. That model was recorded once on 2026-12-24, on commit 7ba4396, in 41 s
+for the ten runs, none failed, and only the 10 GHz column was within 0.3 dB everywhere. It
+overstated the loss below 10 GHz by up to 0.75 dB, because the substrate loss that it held at
+its 10 GHz value falls nearly as the square of frequency (see the sweep above).
 
 .. list-table::
    :header-rows: 1
@@ -392,20 +601,13 @@ finished, in 41 s for the whole record, and no run failed.
      - 0.29 dB
      - 0.0000 dB
 
-Only the 10 GHz column is within 0.3 dB everywhere. The model overstates the loss below
-10 GHz, because every loss term is a conductance fixed at its 10 GHz value. Summed from the
-table at tt, ``com`` and the selected throw carry about 3.4 mS of junction, off-state and bias
-conductance (against 20 mS for a 50 ohm port) at every frequency. We put the error down to the
-substrate network behind those terms, whose loss falls with frequency in the transistors, but
-that was not simulated separately. A record over a band should use the model only near 10 GHz
-until the loss terms are made series RC elements, which is not done yet.
-
 What the model leaves out
 -------------------------
 
 - Substrate coupling between arms, and any coupling between throws. The extraction has none
   either, so both flatter isolation.
-- Frequency dependence beyond one capacitance and one conductance per element (see the record).
+- The gate path's pole below 1 GHz, where every element keeps its plateau conductance, and the
+  substrate loss above about 16 GHz beyond a single pole (see the record).
 - Nonlinearity other than the gate voltage's. The channel and the junctions are linear in the
   RF voltage, so P1dB, IIP3 and the clamp at the selected throw are not modelled.
 - The gate's dependence on the channel's RF voltage. The on share follows the gate voltage to
@@ -424,10 +626,13 @@ Planted fault
 ``tests/faults/driver_ser3_pulldown_pmos_model.patch`` gives the pull-down of the series
 inverter of throw 3 in ``cells/sp4t_driver.sch`` the pMOS model. Its body stays on vss, so the
 series gate of throw 3 neither reaches the supply nor returns to ground. The ``[[fault]]`` entry
-reruns ``model_insertion_loss`` at every corner. The tt figures below are from a copy of the
-project with the patch applied and rebuilt with ``make netlists extracted``. Those of the other
-corners are from a copy with the same one-line edit made by hand, from which the patch was
-taken.
+reruns ``model_insertion_loss`` at every corner.
+
+With the substrate branches, the patch was applied to a plain copy of commit 972fc8a, which was
+rebuilt with ``make netlists extracted`` and run with the model bench at tt and ss_hot (6.0 s
+each). Both runs missed the row, and the fit placed every element. The other three corners were
+not run with the substrate branches. Their rows below are from the model before them, on a
+copy with the same one-line edit made by hand, from which the patch was taken.
 
 .. list-table::
    :header-rows: 1
@@ -439,37 +644,40 @@ taken.
      - arm3_series_gate_time_constant_ns
    * - tt, clean
      - 0.0001
-     - 8.60
-     - -250
+     - 8.59
+     - -20
      - 0.53
    * - tt
      - 0.69
-     - 12.91
-     - 10274
+     - 12.87
+     - 10516
      - 2.10
    * - ss_hot
      - 0.94
-     - 19.51
-     - -29
+     - 19.41
+     - 248
      - 2.20
-   * - ss_cold
+   * - ss_cold, before the substrate branches
      - 0.47
      - 14.02
      - -19
      - 2.51
-   * - ff_hot
+   * - ff_hot, before the substrate branches
      - 0.92
      - 14.11
      - 20976
      - 1.86
-   * - ff_cold
+   * - ff_cold, before the substrate branches
      - 2.43
      - 10.13
      - 11953
      - 1.95
 
-The model row misses at every corner, because the model takes its fitted values to hold at the
-rails and interpolates between them at the gate's real level. On the same copy ``sparam``
-misses its loss row at tt (4.00 dB) and its isolation rows (30.9 dB at 10 GHz), but meets every
-row at ss_hot, where the fitted off conductance of arm 3 (-29 uS) shows its off gate much nearer
-ground than at tt.
+The model row misses, because the model takes its fitted values to hold at the rails and
+interpolates between them at the gate's real level. The errors at tt and ss_hot equal those of
+the model before the substrate branches to two decimals. The off conductance is now the
+plateau beside the substrate branch rather than the total at 10 GHz, so it reads 248 uS at
+ss_hot where it read -29 uS before. On the same copy ``sparam`` misses its loss row at tt
+(4.00 dB) and its isolation rows (30.9 dB at 10 GHz), but meets every row at ss_hot, where the
+off gate of arm 3 sits much nearer ground than at tt. ``sparam`` simulates transistors only, so
+that run was not repeated.
