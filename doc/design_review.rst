@@ -42,7 +42,10 @@ test is not built yet, the table says so and names the stage that brings it.
        extra register edge, and a bench with a kind input phase would hide up to 4 ns.
      - Outputs load the decode directly, 7 kOhm gate resistors, control edges placed 0.2 ns
        after a clock edge.
-     - ``switching`` at every corner (rows ``select_settling`` and ``enable_settling``).
+     - ``switching`` at every corner (rows ``select_settling`` and ``enable_settling``). The
+       ``model`` bench measures the gate time constants through driver and resistor at every
+       corner: 0.38 to 0.81 ns, against the 2.2 ns budgeted, because the gate capacitance seen
+       through 7 kOhm is about 75 fF, not 160 fF (``doc/model.rst``).
    * - DR4
      - medium
      - Shunts of about the series width give 35 to 37 dB at ss_hot once extracted, and miss
