@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any design work, by hand analysis
 from the kit's model files. Each fault found is listed below with the case that showed it,
-the fix that the plan now carries and the test or run that covers it. Where the covering
-test is not built yet, the table says so and names the stage that brings it.
+the fix that the plan now carries and the test or run that covers it. Every covering test
+and run is built and runs in CI or as the make target named.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
 
 Each figure is the worst over the five corners of the lock unless a corner is named. The
 extracted column is from the `signoff run` of both configurations that `.ci/run` made on a
-clean clone of commit 410ad64, with `sp4t_core` drawn and extracted in every deck that
+clean clone of commit 053546b, with `sp4t_core` drawn and extracted in every deck that
 instantiates it. The schematic column is from `signoff sim signoff/waspfourthrow.toml sparam
 p1db iip3 switching idle --schematic` on commit 7ece17a, whose arms carry no estimated wire
 loads since the core is drawn, so it flatters loss and return loss. The driver, the sequencer
@@ -56,9 +56,34 @@ P1dB of `p1db_schematic` is from the CI run and carries estimated wire loads of 
 settling figures move in steps of 0.4 ns, one period of the 2.5 GHz carrier of `switching`.
 signoff labels the rows of `signoff/waspfourthrow.toml` "met on the schematic" in its table
 although the core that it simulates there is the extraction (its `netlists/sp4t_core.spice`),
-because the driver and sequencer are schematics. The rows of the Verilog-A model, the logic's
-bench and reset test, and the OpenROAD flow of the sequencer are not built yet. They stand in
-`signoff/pending` with the planted model and logic faults.
+because the driver and sequencer are schematics.
+
+The model, the logic and the flow have rows of their own, from the same CI run:
+
+| figure | limit | result | source |
+|---|---|---|---|
+| model's loss at 10 GHz less the extracted core's, worst selection | at most 0.3 dB | 0.0002 dB, ss_hot | Verilog-A model against the extracted core, every corner |
+| failed checks of the sequencer's bench around the switch model | 0 | 0 | Icarus, `logic` |
+| unknown outputs in the reset test | 0 | 0 | Icarus, `logic` |
+| detailed-route DRC and antenna violations of the sequencer | 0 | 0 | OpenROAD flow, `flow` |
+| setup slack, slow and fast corners, 5% derate, 250 MHz | at least 0 ns | 0.120 ns, slow | OpenROAD flow, `flow` |
+| hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.119 ns, fast | OpenROAD flow, `flow` |
+
+The model agrees so closely at 10 GHz because its parameters are the admittances of the
+extracted devices at that frequency, so there it is the extraction rearranged. How well it holds
+away from 10 GHz is recorded in `doc/model.rst` (`make model-record`). The logic bench runs the
+sequencer's RTL around a behavioural model of the switch whose gate time constants come from the
+model's fit at tt (`model/parameters_tt.txt`, made by `make model-parameters`). Its least
+break-before-make gap is 3.63 ns over 3,723 transitions, against 3.39 ns from the
+transistors.
+
+Each planted fault is caught in the same run: a driver output shunt wired to a series control
+(`insertion_loss_10ghz`), a series pull-down of the driver netlisted as a pMOS (the model row, at
+every corner), a series control decoded from one `sel` sample (`logic_bench`) and an output
+shunt's drain left without its via stack (LVS of the core). `signoff/pending` is empty.
+
+The datasheet is `doc/datasheet.rst`. What changed from the thesis's triple-well devices, and
+what it costs in P1dB, is in `doc/bulk_bodies.rst`.
 
 At the crossings of the specification's ranges every row holds too (`doc/crossings.rst`). Slow
 transistors with best-case resistors at 85 C give the most loss (2.31 dB), and fast transistors
@@ -138,6 +163,8 @@ pads whose grounds meet the chip ground without a shared path.
 | `sp4t_lmatch` | `cells/sp4t_lmatch.spice` | series matching inductor, L = 0.4 nH with Q = 12 at 10 GHz (2.09 ohm in series), outside the core |
 | `sp4t_driver` | `cells/sp4t_driver.sch` (xschem) | twelve inverters, one per gate |
 | `sp4t_sequencer` | `rtl/sp4t_sequencer.sv` | synchronisers and break-before-make decode, synthesised to 45 SG13G2 cells (674 transistors) |
+| `sp4t_sequencer`, routed | `flow/config.mk`, `flow/sp4t_sequencer.sdc` | the same RTL through the stock OpenROAD flow, 67 cells after repair and clock tree in a 94.3 um square die, kept in `build/` |
+| `sp4t_arm` model | `model/sp4t_arm.va` (OpenVAF) | one arm as admittances that follow their gates, each gate an RC, parameters fitted at each corner by `scripts/model_fit.tcl` (`doc/model.rst`) |
 | `waspfourthrow` | `cells/waspfourthrow.spice` | the top level |
 
 ## Ports
@@ -154,42 +181,54 @@ pads whose grounds meet the chip ground without a shared path.
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Magic, KLayout's Python
-module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`), Yosys, Icarus Verilog, tclsh with
-tcllib, and `signoff`, the sign-off command of the machine. Only a last line of `SIGNOFF PASS`
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its
+Python module (in `$PYTHON_EXE`, default `/opt/eda/bin/python3`), OpenVAF, Yosys, Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), tclsh
+with tcllib, and `signoff`, the sign-off command of the machine. `make plots` also needs
+gnuplot, which `make plot-tools` installs from the distribution's packages. Only a last line of `SIGNOFF PASS`
 from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which is where the design stands today: the core's own configuration ends in
-`SIGNOFF PASS` and the whole switch's in `SIGNOFF OPEN`.
+`signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | builds the netlists, the sequencer, the bench stimuli, the layout and its extraction, then runs the typical benches |
-| `make test` | runs the tcltest suite and the sequencer's Icarus bench, then `signoff run` on each configuration in `signoff/`, then our own layout rules |
+| `make test` | runs the tcltest suite, then `signoff run` on each configuration in `signoff/`, then our own layout rules |
+| `make model` | compiles the Verilog-A model into `build/model/sp4t_arm.osdi` (also part of `make netlists`) |
+| `make model-parameters` | refits the model at tt and rewrites `model/parameters_tt.txt`, which the logic bench reads |
+| `make model-record` | S-parameters from 0.1 to 20 GHz on the model and the extracted core at every corner and crossing (`doc/model.rst`) |
+| `make sequencer-sim` | the sequencer's Icarus bench and reset test, as the `logic` bench runs them |
+| `make flow`, `make flow-layout` | the sequencer through the stock OpenROAD flow in `build/flow`, and a picture of the routed block |
 | `make layout`, `make extracted` | draws the core into `build/gds/sp4t_core.gds`, and extracts it with its fingers merged |
 | `make layout-png` | renders `doc/sp4t_core_layout.png` |
 | `make iip3` | the two-tone IIP3 bench at typical on its own |
 | `make ground` | `sparam` at tt with 0 to 100 pH of shared ground inductance |
 | `make crossings` | `sparam`, `p1db_schematic` and `switching` at five crossings of the ranges (`studies/waspfourthrow.toml`) |
 | `make currents` | the channel and junction currents of the off devices at 9 and 14 dBm, at tt and ff_hot |
+| `make bulk` | `p1db_schematic` at tt and ff_hot with the arms as drawn and with every body floated (`doc/bulk_bodies.rst`) |
+| `make plots` | reruns the simulations behind the datasheet's curves and redraws `doc/*.png` |
 
 ## Bench run times
 
-Wall time of one run of each bench in the CI run of commit 410ad64, with up to eight runs in
-parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took 8.2 minutes
-and 42 CPU-minutes, so a machine with two cores should finish it in about 25 minutes (an estimate, not run).
+Wall time of one run of each bench in the CI run of commit 053546b, with up to eight runs in
+parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took 9.6 minutes
+and 50 CPU-minutes, so a machine with two cores should finish it in about 30 minutes (an
+estimate, not run).
 
 | bench | one run | runs in CI |
 |---|---|---|
 | sparam | 1 s | 5 corners, and 5 more for the planted driver fault |
 | core_sparam | 1 s | 5 corners |
-| p1db_schematic | 58 to 66 s | 5 corners |
-| p1db | 65 s | tt |
-| iip3 | 9 to 13 s | 5 corners |
-| switching | 150 to 172 s | 5 corners and 5 mismatch samples |
-| function | 351 s | tt |
-| idle | 22 s | tt |
+| p1db_schematic | 64 to 71 s | 5 corners |
+| p1db | 70 s | tt |
+| iip3 | 10 to 12 s | 5 corners |
+| switching | 179 to 198 s | 5 corners and 5 mismatch samples |
+| function | 408 s | tt |
+| idle | 26 s | tt |
+| model | 4 to 7 s | 5 corners, and 5 more for the planted model fault |
+| logic | 2 s | once, and once more for the planted logic fault |
+| flow | 61 s | once |
 | DRC, LVS and extraction of the core | 7 s, 2 s and 2 s | once, and LVS again for the planted layout fault |
-| tcltest suite | 45 s | once |
+| tcltest suite | 65 s | once |
 
 `switching` runs at a 2.5 GHz carrier with a 10 ps step, where it ran at 10 GHz with a 2.5 ps
 step before. At ss_cold and tt its settling came out within one carrier period (0.4 ns) of the
