@@ -157,3 +157,33 @@ Unknown outputs with ``en`` high at power-up
   checks. The three cases outside it stay in the test as printed notes. The RTL is
   unchanged, because no decode without a reset input can make power-up with ``en`` high
   safe. Run: ``logic``.
+
+Analog operator in an analog function
+  Symptom: OpenVAF refused ``model/sp4t_arm.va``. Cause: ``limexp`` is an analog operator,
+  which Verilog-A allows only in the analog block, not in an analog function. Fix: the on
+  share uses a softplus written with ``exp`` and an overflow guard. Run: ``make model``.
+
+Braces in a control-section sweep
+  Symptom: the model bench's threshold sweep stopped with "Bad syntax" on
+  ``dc vgate 0 {vdd} 0.01``. Cause: ngspice does not evaluate braces in ``.control``. Fix: the
+  fit script writes the corner's supply into the deck as a number. Run: ``model``.
+
+Data file name read as a variable
+  Symptom: "selection.dat: no such variable" in the model bench. Cause: in
+  ``wrdata loss_$selection.dat`` ngspice takes ``$selection.dat`` as the variable's name. Fix:
+  ``loss_{$selection}.dat``. Run: ``model``.
+
+Two block copies on one driver output
+  Symptom: found by reading the model bench's first admittance deck, before any figure. The two
+  copies of each series device, driven from either end, shared one driver output, so their
+  gates coupled through its output resistance (about 2% of the off current, an estimate, not
+  simulated). Fix: a driver output for each copy, as every gate has in the core. Run: ``model``.
+
+Model loss away from 10 GHz
+  Symptom: the model's loss was up to 0.75 dB off the extracted core's below 2 GHz and 0.31 to
+  0.64 dB off in the other bands, while it agreed to 0.0002 dB at 10 GHz. Cause: every loss
+  term was a conductance fixed at its 10 GHz value, while the RF card's substrate loss falls
+  nearly as the square of frequency, so the model put more than ten times the real loss at
+  1 GHz. Fix: each element carries a substrate branch (a capacitance behind a resistance)
+  fitted at 2 and 10 GHz, which leaves every band within 0.17 dB. Run: ``make model-record`` on
+  commit 7ba4396 (before) and 972fc8a (after).
