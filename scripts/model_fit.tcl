@@ -488,26 +488,14 @@ proc ::model::va_names {} {
     return $names
 }
 
-# S-parameters of the four selections with the matching inductor and the drivers, as the
-# insertion loss row measures them, and the loss of each at each point
+# S-parameters of the four selections with the matching inductor, drivers and ports of the
+# sparam bench, as the insertion loss row measures them, and the loss of each at each point
 proc ::model::sparam_deck {title core_line extra start stop points} {
     set lines [list [header $title]]
     lappend lines ".include [file normalize cells/sp4t_lmatch.spice]" $extra
     lappend lines "xmatch rfc com sp4t_lmatch"
     lappend lines $core_line
-    lappend lines "xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4\
-            g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4\
-            vdd 0 sp4t_driver"
-    lappend lines "vdd vdd 0 {vdd}"
-    lappend lines ".param selected1=0 selected2=0 selected3=0 selected4=0"
-    foreach throw {1 2 3 4} {
-        lappend lines "vser$throw ser_b$throw 0 {vdd*(1-selected$throw)}"
-        lappend lines "vshu$throw shu_b$throw 0 {vdd*selected$throw}"
-    }
-    lappend lines "vp1 rfc 0 dc 0 ac 1 portnum 1 z0 50"
-    foreach throw {1 2 3 4} {
-        lappend lines "vp[expr {$throw + 1}] rf$throw 0 dc 0 ac 0 portnum [expr {$throw + 1}] z0 50"
-    }
+    lappend lines ".include [file normalize benches/sparam_drive.inc]"
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     lappend lines "foreach selection 1 2 3 4"
     lappend lines "  foreach throw 1 2 3 4" "    alterparam selected{\$throw} = 0" "  end"
