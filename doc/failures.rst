@@ -187,3 +187,26 @@ Model loss away from 10 GHz
   1 GHz. Fix: each element carries a substrate branch (a capacitance behind a resistance)
   fitted at 2 and 10 GHz, which leaves every band within 0.17 dB. Run: ``make model-record`` on
   commit 7ba4396 (before) and 972fc8a (after).
+
+Fit data files without names
+  Symptom: the model bench's reader found no header of vector names in its first data file.
+  Cause: ``wrdata`` writes no names unless ``wr_vecnames`` is set. Fix: every deck of the fit
+  sets ``wr_vecnames`` and ``wr_singlescale``. Run: ``model``.
+
+Automatic task arguments in a forked process
+  Symptom: while building the switch model of the logic bench, a ``fork ... join_none``
+  inside an automatic task read the arguments of the next call in Icarus 13. Fix: each gate's
+  threshold crossing is a delayed nonblocking assignment of a counter, which a newer control
+  edge cancels. Run: ``make sequencer-sim``.
+
+Body resistors written as plain resistors
+  Symptom: found by reading the first floated arm netlist of ``make bulk``, before any run. The
+  body resistors came out as ``RMser_body ... rhigh``, which ngspice would take as a plain
+  resistor, while ``rhigh`` is the kit's subcircuit. Fix: ``scripts/float_bodies.tcl`` names
+  them ``XRbody_...``, and its test checks the name. Run: ``make bulk``.
+
+Datasheet switching plot on the extracted core
+  Symptom: ``make plots`` stopped at the switching table with no column
+  ``v(xcore.xarm1.gate_ser)``. Cause: in the extracted core the gate net is
+  ``xarm1_gate_ser``, and signoff renames the probe to that. Fix: ``scripts/plots.tcl`` takes
+  either name, with a test for each. Run: ``make plots``.
