@@ -198,7 +198,7 @@ The source column says what was simulated: *extracted* is the drawn core after M
 capacitance extraction, with the matching inductor, drivers and sequencer as schematics;
 *schematic* is the arm schematics with estimated wire loads; *model* is the Verilog-A model.
 Figures marked CI are from the ``signoff run`` of both configurations that ``.ci/run`` made on a
-clean clone of commit 053546b. Extraction carries capacitance but no substrate coupling, so
+clean clone of commit 4da7ef5. Extraction carries capacitance but no substrate coupling, so
 every isolation figure flatters the silicon.
 
 .. list-table::

@@ -22,7 +22,7 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
 
 Each figure is the worst over the five corners of the lock unless a corner is named. The
 extracted column is from the `signoff run` of both configurations that `.ci/run` made on a
-clean clone of commit 053546b, with `sp4t_core` drawn and extracted in every deck that
+clean clone of commit 4da7ef5, with `sp4t_core` drawn and extracted in every deck that
 instantiates it. The schematic column is from `signoff sim signoff/waspfourthrow.toml sparam
 p1db iip3 switching idle --schematic` on commit 7ece17a, whose arms carry no estimated wire
 loads since the core is drawn, so it flatters loss and return loss. The driver, the sequencer
