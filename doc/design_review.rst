@@ -169,6 +169,17 @@ what was done about each.
        off series devices at the common node come first.
      - ``make currents`` (``benches/p1db_currents.sp`` at tt and ff_hot, 9 and 14 dBm), and
        ``make bulk`` for what floating the bodies would change (``doc/bulk_bodies.rst``)
+   * - DR25
+     - low
+     - The extracted core held 17 nodes on no net, each tied off by Magic through 1e15 ohm,
+       read as floating metal beside the gate resistors and the RF pins.
+     - Traced in Magic's extraction: they are the poly bodies of the 17 rhigh resistors, not
+       metal, each booked to a node of its own. The kit's rhigh subcircuit already models the
+       body's capacitance to the substrate, so ``scripts/resistor_bodies.tcl`` drops that part
+       and folds each other coupling (a few hundredths of a femtofarad) half onto each terminal.
+       The extracted netlist now has no ``Rfloat`` element.
+     - ``make extracted`` (17 bodies folded, 0 ``Rfloat`` left) and
+       ``tests/resistor_bodies.test``
 
 One statement of the plan was found loose while building the logic. A torn ``sel`` code can
 turn the shunts of a third throw off for up to two clock edges, not one, because the torn

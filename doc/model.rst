@@ -82,7 +82,7 @@ other capacitor is carried as follows:
      - the common node's capacitance
    * - two throws
      - none: the fit stops, because the model has no element for it
-   * - control pins, floating pieces and ground among themselves
+   * - control pins and ground among themselves
      - dropped, as they never reach the RF path
 
 A floating piece of wire (tied to ground by Magic through 1e15 ohm) is taken as ground, which

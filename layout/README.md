@@ -64,3 +64,14 @@ signoff extracts the layout flat, finger by finger, and writes each arm finger a
 device into one instance with ng = 8 (`scripts/merge_fingers.tcl`), which the sign-off
 configurations simulate. The extraction carries capacitance only, with no substrate coupling,
 so it flatters isolation.
+
+Magic's capacitance extraction also gives the poly body of each of the 17 rhigh resistors
+(12 gate resistors, 4 throw bias resistors and the common node's) a node of its own, which lies
+on no net and which it ties to ground through a 1e15 ohm `Rfloat`. These were read at first as
+floating metal. They are not drawn pieces: each body couples about 0.3 fF (gate resistors) or
+1.1 fF (bias resistors) to vss, and a few hundredths of a femtofarad to each of its own
+terminals and to the throw line beside it. The kit's `rhigh` subcircuit already models the
+body's capacitance to its `bn` terminal, so `scripts/resistor_bodies.tcl` drops the body's
+coupling to vss and splits each other coupling half onto each terminal of the resistor that owns
+the body, and the netlist that the configurations simulate has no `Rfloat` left. A body that no
+resistor or two resistors could own stops the make.
