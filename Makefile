@@ -57,7 +57,8 @@ typical: netlists extracted
 	done
 	@cat build/signoff/waspfourthrow.sim.*/spec/table.md 2>/dev/null || true
 
-tcltest:
+# The model's parameter test runs the fit on the extracted core.
+tcltest: netlists extracted
 	$(TCLSH) tests/all.tcl
 
 signoff: netlists extracted

@@ -169,6 +169,41 @@ what was done about each.
        off series devices at the common node come first.
      - ``make currents`` (``benches/p1db_currents.sp`` at tt and ff_hot, 9 and 14 dBm), and
        ``make bulk`` for what floating the bodies would change (``doc/bulk_bodies.rst``)
+   * - DR21
+     - medium
+     - The fitted model had negative elements. At tt the series device of arm 1 had an off
+       conductance of -20.5 uS and a substrate branch of -8.2 fF behind -1.19 kOhm when on, so
+       at some frequency or corner a negative branch could give gain and a simulation of the
+       model could oscillate.
+     - The model is passive by construction. Every element parameter of ``sp4t_arm`` is
+       declared non-negative and the share of the on state is held within 0 to 1. The series
+       device's negative branch is read as the pi image of the body that its junctions share and
+       kept as a T with a body node of its own, and what is left of each element is fitted with
+       non-negative values, at 10 GHz alone where the two-frequency fit would need a negative
+       one. The largest singular value of the model core's S-matrix is 0.975 to 0.990 over the
+       corners, at 0.1 GHz.
+     - ``model`` at every corner, rows ``model_passivity`` (largest singular value from 0.1 to
+       20 GHz, each throw selected and every throw off) and ``model_insertion_loss``, and the
+       fit's known-answer tests in ``tests/model_fit.test``
+   * - DR22
+     - medium
+     - The model was compared only with what it was fitted to, the extracted loss at 10 GHz.
+       Its isolation, its loss at other frequencies and its gate time constant were never
+       compared with the transistors.
+     - The ``model`` bench prints model against extracted loss at 2 and 6 GHz, isolation at 2,
+       6 and 10 GHz, and the settling of a change of throw on both cores. Over the corners the
+       loss agrees within 0.025 dB, the isolation within 0.15 dB and the settling within 50 ps
+       (``doc/model.rst``).
+     - ``model`` at every corner, rows ``model_loss_2ghz``, ``model_loss_6ghz``,
+       ``model_isolation_2ghz``, ``model_isolation_6ghz``, ``model_isolation_10ghz`` and
+       ``model_settling``
+   * - DR23
+     - low
+     - ``model/parameters_tt.txt`` is generated once and read by the logic bench, so a change
+       in a circuit could leave it stale without notice.
+     - A test fits the model afresh at tt and compares every parameter with the committed
+       file, failing past 0.1% (or 0.01 of the unit near zero).
+     - ``tests/model_parameters.test`` in ``make test``
    * - DR25
      - low
      - The extracted core held 17 nodes on no net, each tied off by Magic through 1e15 ohm,

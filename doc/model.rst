@@ -118,28 +118,52 @@ series device at ``com`` (tt) goes from 72.3 uS and 23.99 fF at 2 GHz to 559.9 u
 at 10 GHz, which gives a time constant of 9.76 ps (a corner near 16 GHz), 18.4 fF behind
 530 ohm, and 44.3 uS with 5.86 fF beside it.
 
-The fit stops when an element has no single pole (the capacitance does not fall while the
-conductance rises), when the capacitance beside a branch is not positive, and when a branch to
-ground has a capacitance that is not positive. The through element of a series device comes
-out with a negative branch (about -8 fF behind -1.2 kOhm) in both states, and the fit accepts
-it. We read it as the pi image of the substrate network that the device's two junctions share.
-Two capacitances to one resistance to ground form a T, and the pi network of a T has a through
-element with a negative real part. Together the three elements equal the device's own pi
-network at both fit frequencies. The passivity of the model between and beyond them was not
-checked separately.
+Every element of the model is non-negative, so that each state of the model is a network of
+positive conductances and capacitances, which cannot give gain. The Verilog-A module declares
+every element's parameter as non-negative, and the share of the on state is held within 0 to 1,
+so that a gate below vss (as in the negative-bias mode) or above the supply cannot take an
+element past its fitted values.
+
+The series device's pi network does not fit that rule as it stands. Its through element comes
+out with a negative branch (about -8 fF behind -1.2 kOhm) and a negative conductance of about
+-20 uS in both states. The negative branch is the pi image of the body that the two junctions
+share: two capacitances a and b to one conductance g to ground form a T, and the T's pi network
+has a through element with a branch of -ab / (a + b) and ends with branches of a and b, all with
+the time constant (a + b) / g. The fit therefore reads the T from the through element's
+negative branch, splits it between the ends as their own branches stand, and takes its images
+out of all three elements. The model keeps the T as a T, with a body node of its own, and what
+is left of the through element is a conductance and a capacitance. Any negative conductance
+left there goes into both ends, which keeps the input admittance of each end. What is left at
+an end is fitted as before, and where that needs a negative element, the end is taken as a
+conductance and a capacitance at 10 GHz alone.
+
+The fit stops when an end, a shunt or what is left of the through element has a negative
+capacitance at 10 GHz.
 
 The bench then runs the ``.sp`` analysis of the insertion loss row (matching inductor at
 ``com``, the drivers, 50 ohm ports, 45 points from 1 to 12 GHz, four selections) twice, once on
-the extracted core and once on the model, and prints the largest difference in loss at 10 GHz
-over the four selections as ``insertion_loss_error_db``. It prints every fitted parameter as a
-figure, with its unit in the name (``arm1_series_on_resistance_ohm``), and two more for the
-sequencer's logic bench: ``series_gate_time_constant_ns`` and ``shunt_gate_time_constant_ns``,
-the slowest series gate and the slowest shunt gate. A failed simulation, a missing result, an
-on conductance that is not positive, a gate that never crosses 10% or 90%, or a threshold sweep
-without a rise stops the bench with a non-zero exit.
+the extracted core and once on the model. It prints the largest difference over the four
+selections in loss at 2, 6 and 10 GHz (``loss_error_2ghz_db`` and so on, and
+``insertion_loss_error_db`` at 10 GHz) and in isolation at 2, 6 and 10 GHz, the isolation of a
+selection being its worst unselected throw. It then changes the throw from 2 to 1 at the
+drivers' inputs, with the 2.5 GHz carrier of the ``switching`` bench, on both cores, and prints
+each settling time to within 0.5 dB of the final level at ``rf1`` and their difference
+(``settling_error_ns``). Last, it runs the model core alone with 50 ohm ports at ``com`` and
+the four throws, each throw selected and every throw off, from 0.1 to 20 GHz in 200 points, and
+prints the largest singular value of the S-matrix over all of them (``max_singular_value``),
+which a passive network keeps at or below 1.
+
+It prints every fitted parameter as a figure, with its unit in the name
+(``arm1_series_on_resistance_ohm``), and two more for the sequencer's logic bench:
+``series_gate_time_constant_ns`` and ``shunt_gate_time_constant_ns``, the slowest series gate
+and the slowest shunt gate. A failed simulation, a missing result, an on conductance that is not
+positive, a gate that never crosses 10% or 90%, or a threshold sweep without a rise stops the
+bench with a non-zero exit.
 
 ``make model-parameters`` writes the fitted parameters at typical to
-``model/parameters_tt.txt``, which is committed.
+``model/parameters_tt.txt``, which is committed. ``tests/model_parameters.test`` fits the model
+afresh at tt in ``make test`` and fails where a parameter differs from the committed one by more
+than 0.1% (or 0.01 of its unit near zero), so that a changed cell cannot leave the file stale.
 
 Because each block is a piece of the extracted netlist and the pieces add up to the whole, the
 model at the fit frequencies is the extraction rearranged, and the error at 10 GHz stays below
@@ -213,9 +237,10 @@ to 29 fF at 0.1 GHz. Both are small beside a 50 ohm port at those frequencies.
 Fitted parameters
 -----------------
 
-Arm 1 at each corner of the lock, from the record run on commit 972fc8a, whose fit is the model
-bench's. Arm 4 is equal to arm 1 within 0.1%, and arms 2 and 3 differ only in their 72 um output
-shunt (shown) and their line capacitance (34.59 fF). The wiring capacitances come from the
+Arm 1 at each corner of the lock, from ``signoff sim signoff/waspfourthrow.toml model --corner
+CORNER`` on the tree of the commit that made the model passive. Arm 4 is equal to arm 1 within
+0.1%, and arms 2 and 3 differ only in their 72 um output shunt (shown) and their line
+capacitance (34.56 fF). The wiring capacitances come from the
 netlist and so do not change with the corner.
 
 .. list-table::
@@ -264,53 +289,53 @@ netlist and so do not change with the corner.
      - 0.422
      - 0.554
    * - series on: resistance (ohm), capacitance (fF)
-     - 8.59, 20.3
-     - 11.76, 20.9
-     - 9.68, 20.6
-     - 8.92, 19.7
-     - 6.97, 19.7
-   * - series on, substrate branch: capacitance (fF), resistance (ohm)
-     - -8.22, -1193
-     - -9.42, -1111
-     - -8.81, -1073
-     - -7.48, -1467
-     - -7.08, -1334
+     - 8.59, 12.04
+     - 11.76, 11.44
+     - 9.68, 11.78
+     - 8.92, 12.18
+     - 6.97, 12.65
    * - series off: conductance (uS), capacitance (fF)
-     - -20.5, 17.49
-     - -18.4, 18.29
-     - -14.8, 18.03
-     - -26.8, 16.68
-     - -23.5, 16.73
-   * - series off, substrate branch: capacitance (fF), resistance (ohm)
-     - -8.11, -1232
-     - -9.31, -1143
-     - -8.67, -1108
-     - -7.43, -1505
-     - -6.92, -1406
+     - 0.0, 9.37
+     - 0.0, 8.98
+     - 0.0, 9.36
+     - 0.0, 9.24
+     - 0.0, 9.81
+   * - series body, off: capacitance at com and at the throw (fF), conductance (mS)
+     - 17.78, 14.93, 3.27
+     - 20.45, 17.10, 3.53
+     - 18.97, 15.96, 3.64
+     - 16.31, 13.65, 2.68
+     - 15.13, 12.75, 2.87
+   * - series body, on: capacitance at com and at the throw (fF), conductance (mS)
+     - 17.94, 15.16, 3.38
+     - 20.58, 17.35, 3.63
+     - 19.17, 16.29, 3.75
+     - 16.36, 13.79, 2.75
+     - 15.42, 13.10, 3.02
    * - series junction at com, off: conductance (uS), capacitance (fF)
-     - 44.3, 5.86
-     - 40.0, 5.30
-     - 32.0, 4.91
-     - 61.4, 7.52
-     - 50.5, 6.70
+     - 23.7, 2.09
+     - 21.4, 1.89
+     - 17.1, 3.06
+     - 45.5, 8.05
+     - 36.8, 7.22
    * - series junction at com, off, substrate branch: capacitance (fF), resistance (ohm)
-     - 18.41, 530
-     - 21.18, 490
-     - 19.68, 477
-     - 16.83, 648
-     - 15.65, 607
+     - 4.40, 165
+     - 4.15, 232
+     - 2.55, 545
+     - 0.00, 0
+     - 0.00, 0
    * - series junction at the throw, off: conductance (uS), capacitance (fF)
-     - 38.4, 4.96
-     - 34.5, 4.47
-     - 27.7, 4.13
-     - 53.4, 6.40
-     - 44.1, 5.70
+     - 28.1, 5.49
+     - 28.6, 5.10
+     - 23.6, 4.74
+     - 26.5, 4.87
+     - 28.9, 6.14
    * - series junction at the throw, off, substrate branch: capacitance (fF), resistance (ohm)
-     - 15.45, 631
-     - 17.72, 585
-     - 16.56, 565
-     - 14.09, 777
-     - 13.19, 721
+     - 0.00, 0
+     - 0.00, 0
+     - 0.00, 0
+     - 1.97, 644
+     - 0.00, 0
    * - inner shunt on resistance (ohm)
      - 8.33
      - 11.41
@@ -319,7 +344,7 @@ netlist and so do not change with the corner.
      - 6.76
    * - inner shunt off: conductance (uS), capacitance (fF)
      - 24.2, 23.92
-     - 21.9, 24.18
+     - 22.0, 24.18
      - 17.5, 23.52
      - 35.2, 24.77
      - 27.4, 24.00
@@ -337,7 +362,7 @@ netlist and so do not change with the corner.
      - 6.06
    * - output shunt off, 80 um: conductance (uS), capacitance (fF)
      - 24.7, 26.19
-     - 22.4, 26.52
+     - 22.4, 26.53
      - 17.8, 25.82
      - 36.5, 27.04
      - 28.0, 26.23
@@ -346,7 +371,7 @@ netlist and so do not change with the corner.
      - 13.64, 733
      - 12.65, 719
      - 10.88, 936
-     - 10.15, 883
+     - 10.14, 883
    * - output shunt on resistance, 72 um (ohm)
      - 8.33
      - 11.41
@@ -360,11 +385,11 @@ netlist and so do not change with the corner.
      - 11.45
      - 11.45
    * - line capacitance, arm 1 (fF)
-     - 36.09
-     - 36.09
-     - 36.09
-     - 36.09
-     - 36.09
+     - 36.05
+     - 36.05
+     - 36.05
+     - 36.05
+     - 36.05
    * - throw bias: conductance (uS), capacitance (fF)
      - 47.6, 0.35
      - 43.7, 0.35
@@ -372,11 +397,11 @@ netlist and so do not change with the corner.
      - 72.2, 0.35
      - 54.3, 0.35
    * - common node capacitance (fF)
-     - 20.46
-     - 20.46
-     - 20.46
-     - 20.45
-     - 20.45
+     - 20.42
+     - 20.42
+     - 20.42
+     - 20.42
+     - 20.42
    * - common bias resistance (kOhm)
      - 21.0
      - 22.9
@@ -385,10 +410,12 @@ netlist and so do not change with the corner.
      - 18.4
 
 The on-state junctions and the substrate branches of the on devices are in
-``model/parameters_tt.txt``. Their branches differ from the off-state ones by a few percent.
-The series device's off conductance is negative, about -20 uS, as its gate path puts more loss
-into the two junctions of the pi than the device has, and its negative substrate branch is the
-image of the shared substrate network described under the fit. The gate time constants are
+``model/parameters_tt.txt``. The series body is nearly the same in both states, 18 and 15 fF to a
+body with about 300 ohm to ground, and it carries most of each junction's loss at 10 GHz. What is
+left at the ends is small, and where its own two-frequency fit needs a negative element it is
+kept at 10 GHz alone, which the bench prints as a ``bounded:`` line (two of the four junction
+elements of each arm at tt). The series device's through element keeps no conductance: the 20 uS or so that
+its fit leaves negative go into both ends. The gate time constants are
 about a third of the 2.2 ns budget of the architecture, because the gate capacitance seen
 through the 7 kOhm resistor is about 75 fF rather than the 160 fF that was budgeted.
 
@@ -396,64 +423,79 @@ Agreement with the extraction
 -----------------------------
 
 The specification asks for the model's insertion loss at 10 GHz within 0.3 dB of the extracted
-core's. Each run below is ``signoff sim signoff/waspfourthrow.toml model --corner CORNER`` with
-the substrate branches, two at a time on one thread each, on the fit of commit 6dfd239 (tt on its tree before the commit). The
-four selections agree to within 0.0001 dB of each other's error at every corner. The figures
-equal those of the model before the substrate branches to the last digit, because both models
-equal the extraction at 10 GHz.
+core's, and the project's own rows ask for loss within 0.3 dB at 2 and 6 GHz, isolation within
+1 dB at 2, 6 and 10 GHz, settling within 0.5 ns and a largest singular value of at most 1. Each
+run below is ``signoff sim signoff/waspfourthrow.toml model --corner CORNER`` on the tree of the
+commit that made the model passive, one thread a run. A run took 12.7 s at tt. Loss is that of
+throw 1 at 10 GHz, and the errors are the worst of the four selections.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Extracted loss
-     - Model loss
-     - Error, worst selection
-     - Run time
+     - Loss at 10 GHz, extracted and model
+     - Loss error at 2, 6 and 10 GHz
+     - Isolation error at 2, 6 and 10 GHz
+     - Settling, extracted and model
+     - Largest singular value
    * - tt
-     - 1.9017 dB
-     - 1.9019 dB
-     - 0.00013 dB
-     - 6.8 s
+     - 1.9015 and 1.9016 dB
+     - 0.003, 0.011 and 0.0001 dB
+     - 0.07, 0.08 and 0.02 dB
+     - 1.15 and 1.10 ns
+     - 0.9859
    * - ss_hot
-     - 2.2714 dB
-     - 2.2716 dB
-     - 0.00017 dB
-     - 7.1 s
+     - 2.2712 and 2.2713 dB
+     - 0.007, 0.013 and 0.0001 dB
+     - 0.07, 0.08 and 0.02 dB
+     - 1.30 and 1.30 ns
+     - 0.9871
    * - ss_cold
-     - 2.0013 dB
-     - 2.0012 dB
-     - 0.00004 dB
-     - 7.4 s
+     - 2.0011 and 2.0010 dB
+     - 0.002, 0.006 and 0.0001 dB
+     - 0.04, 0.05 and 0.02 dB
+     - 1.65 and 1.65 ns
+     - 0.9899
    * - ff_hot
-     - 1.9307 dB
-     - 1.9305 dB
-     - 0.00014 dB
-     - 6.7 s
+     - 1.9304 and 1.9303 dB
+     - 0.010, 0.025 and 0.0002 dB
+     - 0.10, 0.15 and 0.03 dB
+     - 1.10 and 1.05 ns
+     - 0.9749
    * - ff_cold
-     - 1.6716 dB
-     - 1.6717 dB
-     - 0.00006 dB
-     - 6.7 s
+     - 1.6714 and 1.6714 dB
+     - 0.009, 0.016 and 0.0000 dB
+     - 0.08, 0.10 and 0.02 dB
+     - 1.10 and 1.10 ns
+     - 0.9802
 
-At tt the extracted figure equals that of the ``sparam`` bench (1.9017 dB).
+At every corner the largest singular value lies at 0.1 GHz, where the selected path has least
+loss. The settling times resolve to 50 ps, the step between the carrier periods that the
+measure starts. Before the model was made passive, its loss at 10 GHz agreed with the
+extraction to 0.0002 dB at every corner (commit 6dfd239), and its isolation and settling were
+not compared. A first passive fit that dropped the series device's negative branch, with no body
+T, raised the loss error at 10 GHz to 0.15 to 0.20 dB over the corners (a run of each corner on
+the same tree), because the through element's negative conductance then went missing from the
+load of every off arm at ``com``.
 
 Long record
 -----------
 
 ``make model-record`` runs the bench ``model_record`` of ``studies/waspfourthrow.toml`` at the
 five corners of the lock and the five crossings of the ranges, with the parameters fitted at
-each. It runs the same ``.sp`` analysis from 0.1 to 20 GHz in 200 points on the model and on the
-extracted core and prints the largest difference in loss over the four selections in each
-band. It compares loss only, so the model's isolation and return loss over the band have not
-been compared with the extraction.
+each. Beside all that the ``model`` bench prints, it runs the same ``.sp`` analysis from 0.1 to
+20 GHz in 200 points on the model and on the extracted core and prints the largest difference
+in loss over the four selections in each band. Return loss over the band has not been compared
+with the extraction.
 
-With the substrate branches it was run on 2026-12-24, on commit 972fc8a, two runs at a time.
-All ten runs finished, in 32 s for the whole record, and no run failed. Every band is within
-0.3 dB at every corner and crossing. The largest error is 0.17 dB from 12 to 20 GHz at
+The passive model was recorded on the tree of the commit that made it passive, two runs at a
+time. All ten runs finished, in 65 s for the whole record, and no run failed. Every band is
+within 0.3 dB at every corner and crossing. The largest error is 0.18 dB from 12 to 20 GHz at
 ff_hot and ff_low_hot, where the single pole fitted at 2 and 10 GHz starts to fall short of the
-substrate loss (75 uS for an element at 17.8 GHz). Below 2 GHz the error stays under 0.08 dB,
-from the gate path's plateau that the model keeps down to 0.1 GHz.
+substrate loss. Below 2 GHz the error stays under 0.09 dB, from the gate path's plateau that the
+model keeps down to 0.1 GHz. At every corner and crossing the isolation agrees within 0.15 dB at
+2, 6 and 10 GHz, the settling within 0.1 ns, and the largest singular value lies between 0.975
+and 0.990.
 
 .. list-table::
    :header-rows: 1
@@ -467,63 +509,66 @@ from the gate path's plateau that the model keeps down to 0.1 GHz.
    * - tt
      - 0.05 dB
      - 0.01 dB
-     - 0.01 dB
-     - 0.09 dB
+     - 0.02 dB
+     - 0.08 dB
      - 0.0001 dB
    * - ss_hot
-     - 0.04 dB
+     - 0.05 dB
      - 0.01 dB
      - 0.01 dB
      - 0.07 dB
-     - 0.0002 dB
+     - 0.0001 dB
    * - ss_cold
      - 0.03 dB
-     - 0.00 dB
      - 0.01 dB
-     - 0.05 dB
-     - 0.0000 dB
+     - 0.01 dB
+     - 0.04 dB
+     - 0.0001 dB
    * - ff_hot
-     - 0.07 dB
+     - 0.08 dB
      - 0.02 dB
      - 0.03 dB
-     - 0.17 dB
-     - 0.0001 dB
+     - 0.18 dB
+     - 0.0002 dB
    * - ff_cold
-     - 0.05 dB
-     - 0.01 dB
+     - 0.06 dB
      - 0.02 dB
-     - 0.12 dB
-     - 0.0001 dB
+     - 0.02 dB
+     - 0.13 dB
+     - 0.0000 dB
    * - ff_low_hot
-     - 0.07 dB
+     - 0.08 dB
      - 0.02 dB
      - 0.03 dB
-     - 0.17 dB
-     - 0.0002 dB
+     - 0.18 dB
+     - 0.0001 dB
    * - ss_bcs_hot
-     - 0.07 dB
-     - 0.02 dB
+     - 0.08 dB
      - 0.03 dB
-     - 0.14 dB
-     - 0.0002 dB
+     - 0.03 dB
+     - 0.15 dB
+     - 0.0001 dB
    * - ss_bcs_cold
-     - 0.05 dB
+     - 0.06 dB
      - 0.01 dB
      - 0.02 dB
-     - 0.11 dB
+     - 0.10 dB
      - 0.0001 dB
    * - ff_wcs_hot
-     - 0.04 dB
+     - 0.05 dB
      - 0.01 dB
      - 0.01 dB
      - 0.08 dB
      - 0.0001 dB
    * - ff_wcs_cold
      - 0.03 dB
-     - 0.00 dB
      - 0.01 dB
-     - 0.06 dB
-     - 0.0000 dB
+     - 0.01 dB
+     - 0.05 dB
+     - 0.0001 dB
+
+The model with substrate branches before it was made passive (commit 972fc8a) gave the same
+bands within 0.01 dB, with 0.17 dB as its largest error.
 
 Before the substrate branches, every element was a conductance and a capacitance fixed at
 their 10 GHz values. That model was recorded once on 2026-12-24, on commit 7ba4396, in 41 s

@@ -6,73 +6,77 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     inout com, rf, g_ser, g_shi, g_sho, vss;
     electrical com, rf, g_ser, g_shi, g_sho, vss;
     electrical gate_ser, gate_shi, gate_sho;
-    electrical substrate_series, substrate_common, substrate_throw, substrate_inner, substrate_output;
+    electrical series_body, substrate_common, substrate_throw, substrate_inner, substrate_output;
 
     // gate drive
-    parameter real supply_voltage = 1.2 from (0:inf);                 // V, gate of an on device
-    parameter real threshold_voltage = 0.35 from (0:inf);             // V
-    parameter real threshold_slope = 0.05 from (0:inf);               // V per e-fold below threshold
-    parameter real gate_resistance = 7e3 from (0:inf);                // ohm, rhigh to each gate
-    parameter real series_gate_time_constant = 1e-9 from (0:inf);     // s
+    parameter real supply_voltage = 1.2 from (0:inf);                     // V, gate of an on device
+    parameter real threshold_voltage = 0.35 from (0:inf);                 // V
+    parameter real threshold_slope = 0.05 from (0:inf);                   // V per e-fold below threshold
+    parameter real gate_resistance = 7e3 from (0:inf);                    // ohm, rhigh to each gate
+    parameter real series_gate_time_constant = 1e-9 from (0:inf);         // s
     parameter real inner_shunt_gate_time_constant = 1e-9 from (0:inf);
     parameter real output_shunt_gate_time_constant = 1e-9 from (0:inf);
 
     // series device, com to rf
-    parameter real series_on_resistance = 12 from (0:inf);            // ohm
-    parameter real series_on_capacitance = 0;                         // F
-    parameter real series_off_conductance = 0;                        // S
-    parameter real series_off_capacitance = 50e-15;                   // F
-    parameter real series_on_substrate_capacitance = 0;               // F
-    parameter real series_on_substrate_resistance = 0;                // ohm
-    parameter real series_off_substrate_capacitance = 0;
-    parameter real series_off_substrate_resistance = 0;
+    parameter real series_on_resistance = 12 from (0:inf);                // ohm
+    parameter real series_on_capacitance = 0 from [0:inf);                // F
+    parameter real series_off_conductance = 0 from [0:inf);               // S
+    parameter real series_off_capacitance = 50e-15 from [0:inf);          // F
+
+    // series body: a capacitance from each end to a body node that has a conductance to vss
+    parameter real series_on_body_common_capacitance = 0 from [0:inf);    // F
+    parameter real series_on_body_throw_capacitance = 0 from [0:inf);     // F
+    parameter real series_on_body_conductance = 1 from (0:inf);           // S
+    parameter real series_off_body_common_capacitance = 0 from [0:inf);
+    parameter real series_off_body_throw_capacitance = 0 from [0:inf);
+    parameter real series_off_body_conductance = 1 from (0:inf);
 
     // series junctions to substrate, at com and at rf
-    parameter real series_common_on_conductance = 0;                  // S
-    parameter real series_common_on_capacitance = 0;                  // F
-    parameter real series_common_off_conductance = 0;
-    parameter real series_common_off_capacitance = 0;
-    parameter real series_throw_on_conductance = 0;
-    parameter real series_throw_on_capacitance = 0;
-    parameter real series_throw_off_conductance = 0;
-    parameter real series_throw_off_capacitance = 0;
-    parameter real series_common_on_substrate_capacitance = 0;        // F
-    parameter real series_common_on_substrate_resistance = 0;         // ohm
-    parameter real series_common_off_substrate_capacitance = 0;
-    parameter real series_common_off_substrate_resistance = 0;
-    parameter real series_throw_on_substrate_capacitance = 0;
-    parameter real series_throw_on_substrate_resistance = 0;
-    parameter real series_throw_off_substrate_capacitance = 0;
-    parameter real series_throw_off_substrate_resistance = 0;
+    parameter real series_common_on_conductance = 0 from [0:inf);         // S
+    parameter real series_common_on_capacitance = 0 from [0:inf);         // F
+    parameter real series_common_off_conductance = 0 from [0:inf);
+    parameter real series_common_off_capacitance = 0 from [0:inf);
+    parameter real series_throw_on_conductance = 0 from [0:inf);
+    parameter real series_throw_on_capacitance = 0 from [0:inf);
+    parameter real series_throw_off_conductance = 0 from [0:inf);
+    parameter real series_throw_off_capacitance = 0 from [0:inf);
+    parameter real series_common_on_substrate_capacitance = 0 from [0:inf);// F
+    parameter real series_common_on_substrate_resistance = 0 from [0:inf);// ohm
+    parameter real series_common_off_substrate_capacitance = 0 from [0:inf);
+    parameter real series_common_off_substrate_resistance = 0 from [0:inf);
+    parameter real series_throw_on_substrate_capacitance = 0 from [0:inf);
+    parameter real series_throw_on_substrate_resistance = 0 from [0:inf);
+    parameter real series_throw_off_substrate_capacitance = 0 from [0:inf);
+    parameter real series_throw_off_substrate_resistance = 0 from [0:inf);
 
     // shunt devices, rf to vss, junctions included
-    parameter real inner_shunt_on_resistance = 12 from (0:inf);       // ohm
-    parameter real inner_shunt_on_capacitance = 0;                    // F
-    parameter real inner_shunt_off_conductance = 0;                   // S
-    parameter real inner_shunt_off_capacitance = 50e-15;              // F
+    parameter real inner_shunt_on_resistance = 12 from (0:inf);           // ohm
+    parameter real inner_shunt_on_capacitance = 0 from [0:inf);           // F
+    parameter real inner_shunt_off_conductance = 0 from [0:inf);          // S
+    parameter real inner_shunt_off_capacitance = 50e-15 from [0:inf);     // F
     parameter real output_shunt_on_resistance = 12 from (0:inf);
-    parameter real output_shunt_on_capacitance = 0;
-    parameter real output_shunt_off_conductance = 0;
-    parameter real output_shunt_off_capacitance = 50e-15;
-    parameter real inner_shunt_on_substrate_capacitance = 0;          // F
-    parameter real inner_shunt_on_substrate_resistance = 0;           // ohm
-    parameter real inner_shunt_off_substrate_capacitance = 0;
-    parameter real inner_shunt_off_substrate_resistance = 0;
-    parameter real output_shunt_on_substrate_capacitance = 0;
-    parameter real output_shunt_on_substrate_resistance = 0;
-    parameter real output_shunt_off_substrate_capacitance = 0;
-    parameter real output_shunt_off_substrate_resistance = 0;
+    parameter real output_shunt_on_capacitance = 0 from [0:inf);
+    parameter real output_shunt_off_conductance = 0 from [0:inf);
+    parameter real output_shunt_off_capacitance = 50e-15 from [0:inf);
+    parameter real inner_shunt_on_substrate_capacitance = 0 from [0:inf); // F
+    parameter real inner_shunt_on_substrate_resistance = 0 from [0:inf);  // ohm
+    parameter real inner_shunt_off_substrate_capacitance = 0 from [0:inf);
+    parameter real inner_shunt_off_substrate_resistance = 0 from [0:inf);
+    parameter real output_shunt_on_substrate_capacitance = 0 from [0:inf);
+    parameter real output_shunt_on_substrate_resistance = 0 from [0:inf);
+    parameter real output_shunt_off_substrate_capacitance = 0 from [0:inf);
+    parameter real output_shunt_off_substrate_resistance = 0 from [0:inf);
 
     // wiring and throw bias
-    parameter real coupling_capacitance = 0;                          // F, com to rf
-    parameter real line_capacitance = 0;                              // F, rf to vss
-    parameter real bias_conductance = 0;                              // S, rf to vss
-    parameter real bias_capacitance = 0;                              // F, rf to vss
+    parameter real coupling_capacitance = 0 from [0:inf);                 // F, com to rf
+    parameter real line_capacitance = 0 from [0:inf);                     // F, rf to vss
+    parameter real bias_conductance = 0 from [0:inf);                     // S, rf to vss
+    parameter real bias_capacitance = 0 from [0:inf);                     // F, rf to vss
 
     real on_ser, on_shi, on_sho;
     real g_series, c_series, g_common, c_common, g_throw, c_throw;
     real g_inner, c_inner, g_output, c_output;
-    real c_substrate, tau_substrate;
+    real c_substrate, tau_substrate, c_body_common, c_body_throw, g_body;
 
     // ln(1 + e^x), written so that it cannot overflow
     analog function real softplus;
@@ -87,7 +91,9 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
     endfunction
 
     // Share of the on state at a gate voltage: zero at 0 V and one at the supply, exponential
-    // below threshold and linear above it, as a MOS channel's conductance.
+    // below threshold and linear above it, as a MOS channel's conductance. It is held within
+    // 0 to 1, so that a gate below vss or above the supply cannot take an element past its
+    // fitted values, where a capacitance or conductance could go negative.
     analog function real on_share;
         input vgate, vt, slope, vsupply;
         real vgate, vt, slope, vsupply;
@@ -96,6 +102,7 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
             bottom = softplus(-vt / slope);
             on_share = (softplus((vgate - vt) / slope) - bottom)
                 / (softplus((vsupply - vt) / slope) - bottom);
+            on_share = min(max(on_share, 0), 1);
         end
     endfunction
 
@@ -121,7 +128,7 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
         on_shi = on_share(V(gate_shi, vss), threshold_voltage, threshold_slope, supply_voltage);
         on_sho = on_share(V(gate_sho, vss), threshold_voltage, threshold_slope, supply_voltage);
 
-        // Each element carries a substrate branch, a capacitance behind a resistance with
+        // Each junction and shunt carries a substrate branch, a capacitance behind a resistance with
         // Y = jwC / (1 + jwRC). The branch's node holds the voltage across that capacitance
         // (V = Vc + RC dVc/dt) through a unit conductance to vss that carries no current, so the
         // branch stays defined where its capacitance is zero.
@@ -130,11 +137,15 @@ module sp4t_arm(com, rf, g_ser, g_shi, g_sho, vss);
         g_series = between(series_off_conductance, 1 / series_on_resistance, on_ser);
         c_series = between(series_off_capacitance, series_on_capacitance, on_ser);
         I(com, rf) <+ g_series * V(com, rf) + ddt(c_series * V(com, rf));
-        c_substrate = between(series_off_substrate_capacitance, series_on_substrate_capacitance, on_ser);
-        tau_substrate = between(series_off_substrate_capacitance * series_off_substrate_resistance,
-            series_on_substrate_capacitance * series_on_substrate_resistance, on_ser);
-        I(substrate_series, vss) <+ V(substrate_series, vss) - V(com, rf) + ddt(tau_substrate * V(substrate_series, vss));
-        I(com, rf) <+ ddt(c_substrate * V(substrate_series, vss));
+
+        // The two junctions share one body resistance. As a pi network this T has a through
+        // element with a negative real part, so it is kept as a T, which cannot go negative.
+        c_body_common = between(series_off_body_common_capacitance, series_on_body_common_capacitance, on_ser);
+        c_body_throw = between(series_off_body_throw_capacitance, series_on_body_throw_capacitance, on_ser);
+        g_body = between(series_off_body_conductance, series_on_body_conductance, on_ser);
+        I(com, series_body) <+ ddt(c_body_common * V(com, series_body));
+        I(rf, series_body) <+ ddt(c_body_throw * V(rf, series_body));
+        I(series_body, vss) <+ g_body * V(series_body, vss);
 
         g_common = between(series_common_off_conductance, series_common_on_conductance, on_ser);
         c_common = between(series_common_off_capacitance, series_common_on_capacitance, on_ser);

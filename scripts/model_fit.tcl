@@ -1,5 +1,6 @@
 # Verilog-A arm model of sp4t_core: block simulations, fit, and the model against the extraction
 
+package require math::linearalgebra
 source [file join [file dirname [file normalize [info script]]] wavedata.tcl]
 
 namespace eval ::model {
@@ -294,6 +295,10 @@ proc ::model::header {title} {
             ".include $::env(SIGNOFF_NETLIST)" ""] \n]
 }
 
+proc ::model::driver_instance {name inputs outputs} {
+    return "$name [join $inputs { }] [join $outputs { }] vdd 0 sp4t_driver"
+}
+
 proc ::model::driver {prefix level} {
     set outputs {}
     foreach role {ser shi sho} {
@@ -301,8 +306,8 @@ proc ::model::driver {prefix level} {
             lappend outputs ${prefix}g_$role$arm
         }
     }
-    set lines [list "x${prefix}driver ${prefix}ser_in ${prefix}ser_in ${prefix}ser_in ${prefix}ser_in\
-            ${prefix}shu_in ${prefix}shu_in ${prefix}shu_in ${prefix}shu_in [join $outputs { }] vdd 0 sp4t_driver"]
+    set inputs [concat [lrepeat 4 ${prefix}ser_in] [lrepeat 4 ${prefix}shu_in]]
+    set lines [list [driver_instance x${prefix}driver $inputs $outputs]]
     lappend lines "v${prefix}ser_in ${prefix}ser_in 0 $level"
     lappend lines "v${prefix}shu_in ${prefix}shu_in 0 $level"
     return [join $lines \n]
@@ -427,8 +432,7 @@ proc ::model::step_deck {arms wiring} {
             lappend outputs g_$role$arm
         }
     }
-    lappend lines "xdriver control control control control control control control control\
-            [join $outputs { }] vdd 0 sp4t_driver"
+    lappend lines [driver_instance xdriver [lrepeat 8 control] $outputs]
     lappend lines "vcontrol control 0 pwl(0 {vdd} 1n {vdd} 1.15n 0 16n 0 16.15n {vdd})"
     set saved {}
     foreach arm {1 2 3 4} {
@@ -478,7 +482,13 @@ proc ::model::va_names {} {
             lappend names series_common_${state}_$quantity series_throw_${state}_$quantity
         }
     }
-    foreach device {series inner_shunt output_shunt} {
+    foreach state {on off} {
+        foreach quantity {body_common_capacitance body_throw_capacitance body_conductance} {
+            lappend names series_${state}_$quantity
+        }
+    }
+    lappend names series_on_resistance series_on_capacitance series_off_conductance series_off_capacitance
+    foreach device {inner_shunt output_shunt} {
         lappend names ${device}_on_resistance ${device}_on_capacitance \
                 ${device}_on_substrate_capacitance ${device}_on_substrate_resistance \
                 ${device}_off_conductance ${device}_off_capacitance \
@@ -504,8 +514,182 @@ proc ::model::sparam_deck {title core_line extra start stop points} {
     lappend lines "  let port = \$selection + 1" "  set selected = \"\$&port\""
     lappend lines "  let loss = -db(s_{\$selected}_1)"
     lappend lines "  wrdata loss_{\$selection}.dat loss"
+    lappend lines "  let transfer1 = db(s_2_1)" "  let transfer2 = db(s_3_1)"
+    lappend lines "  let transfer3 = db(s_4_1)" "  let transfer4 = db(s_5_1)"
+    lappend lines "  wrdata transfer_{\$selection}.dat transfer1 transfer2 transfer3 transfer4"
     lappend lines "end" "quit 0" ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# S-parameters of the model core alone, ports at com and at each throw, with each throw
+# selected and with every throw off. Each S entry goes out as its real and imaginary part.
+proc ::model::passivity_deck {parameters vdd start stop points} {
+    variable selections
+    set lines [list [header "sp4t_core model bench: passivity of the model"] [model_core $parameters $vdd]]
+    set pins "com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4\
+            g_sho1 g_sho2 g_sho3 g_sho4 0"
+    lappend lines "xcore $pins sp4t_core_model"
+    lappend lines ".param selected1=0 selected2=0 selected3=0 selected4=0"
+    foreach arm $selections {
+        lappend lines "vser$arm g_ser$arm 0 {$vdd*selected$arm}"
+        lappend lines "vshi$arm g_shi$arm 0 {$vdd*(1-selected$arm)}"
+        lappend lines "vsho$arm g_sho$arm 0 {$vdd*(1-selected$arm)}"
+    }
+    set port 0
+    foreach node {com rf1 rf2 rf3 rf4} {
+        incr port
+        lappend lines "vp$port $node 0 dc 0 ac [expr {$port == 1}] portnum $port z0 50"
+    }
+    set vectors {}
+    for {set row 1} {$row <= 5} {incr row} {
+        for {set column 1} {$column <= 5} {incr column} {
+            lappend vectors real(s_${row}_$column) imag(s_${row}_$column)
+        }
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    foreach state {0 1 2 3 4} {
+        foreach arm $selections {
+            lappend lines "alterparam selected$arm = [expr {$arm == $state}]"
+        }
+        lappend lines "reset" "sp lin $points $start $stop"
+        lappend lines "wrdata passivity_$state.dat [join $vectors { }]" "destroy all"
+    }
+    lappend lines "quit 0" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Largest singular value of a complex matrix given as rows of {real imaginary} pairs, from the
+# real matrix [Re -Im; Im Re], whose singular values are those of the complex one, each twice.
+proc ::model::largest_singular_value {matrix} {
+    set size [llength $matrix]
+    set real {}
+    foreach part {0 1} {
+        foreach row $matrix {
+            if {[llength $row] != $size} {
+                error "S-matrix is not square: $size rows, a row of [llength $row]"
+            }
+            set line {}
+            foreach entry $row {
+                lassign $entry re im
+                lappend line [expr {$part ? $im : $re}]
+            }
+            foreach entry $row {
+                lassign $entry re im
+                lappend line [expr {$part ? $re : -$im}]
+            }
+            lappend real $line
+        }
+    }
+    lassign [math::linearalgebra::determineSVD $real] - values
+    tcl::mathfunc::max {*}$values
+}
+
+# Largest singular value over every state and frequency, as {value state frequency}
+proc ::model::passivity {directory parameters vdd} {
+    set worst {-1 none 0}
+    simulate $directory passivity [passivity_deck $parameters $vdd 0.1e9 20e9 200]
+    foreach state {0 1 2 3 4} {
+        set wave [wavedata::read [file join $directory passivity_$state.dat]]
+        set frequencies [wavedata::times $wave]
+        set columns [lrange [dict get $wave columns] 1 end]
+        if {[llength $columns] != 50} {
+            error "passivity_$state.dat holds [llength $columns] S columns, not 50"
+        }
+        for {set point 0} {$point < [llength $frequencies]} {incr point} {
+            set matrix {}
+            for {set row 0} {$row < 5} {incr row} {
+                set line {}
+                for {set column 0} {$column < 5} {incr column} {
+                    set k [expr {2 * (5 * $row + $column)}]
+                    lappend line [list [lindex $columns $k $point] [lindex $columns $k+1 $point]]
+                }
+                lappend matrix $line
+            }
+            set value [largest_singular_value $matrix]
+            if {$value > [lindex $worst 0]} {
+                set worst [list $value $state [lindex $frequencies $point]]
+            }
+        }
+    }
+    return $worst
+}
+
+# Change of throw from 2 to 1 at 2 ns, all eight driver inputs at once with 150 ps edges, with
+# the matching inductor, 50 ohm ports and the 2.5 GHz carrier of the switching bench
+proc ::model::settling_deck {title core_line extra} {
+    set lines [list [header $title]]
+    lappend lines ".include [file normalize cells/sp4t_lmatch.spice]" $extra
+    lappend lines "xmatch rfc com sp4t_lmatch" $core_line "lground chip_ground 0 0" "vdd vdd 0 {vdd}"
+    set outputs {}
+    foreach role {ser shi sho} {
+        foreach arm {1 2 3 4} {
+            lappend outputs g_$role$arm
+        }
+    }
+    lappend lines [driver_instance xdriver {ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4} $outputs]
+    set rise "pwl(0 0 2n 0 2.15n {vdd})"
+    set fall "pwl(0 {vdd} 2n {vdd} 2.15n 0)"
+    lappend lines "vser1 ser_b1 0 $fall" "vser2 ser_b2 0 $rise" "vser3 ser_b3 0 {vdd}" "vser4 ser_b4 0 {vdd}"
+    lappend lines "vshu1 shu_b1 0 $rise" "vshu2 shu_b2 0 $fall" "vshu3 shu_b3 0 0" "vshu4 shu_b4 0 0"
+    lappend lines "vsource source 0 dc 0 sin(0 0.2 2.5e9)" "rsource source rfc 50"
+    foreach throw {1 2 3 4} {
+        lappend lines "rload$throw rf$throw 0 50"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(rf1)"
+    lappend lines "tran 10p 14n 0 10p" "wrdata settling.dat v(rf1)" "quit 0" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Time from the change at 2 ns to the end of the last carrier period whose amplitude at rf1 lies
+# more than 0.5 dB from its final amplitude, the mean over the last 1.6 ns. The periods start
+# every 50 ps, eight sets of back-to-back windows, which sets the resolution.
+proc ::model::settling_time {path} {
+    set wave [wavedata::read $path]
+    set times [wavedata::times $wave]
+    set values [wavedata::column $wave v(rf1)]
+    set period 0.4e-9
+    set last [lindex $times end]
+    if {$last < 10e-9} {
+        error "$path: too short for settling, it ends at $last s"
+    }
+    set final [expr {[tcl::mathop::+ {*}[wavedata::amplitudes $times $values 2.5e9 \
+            [lmap k {4 3 2 1} {list [expr {$last - $k * $period}] [expr {$last - ($k - 1) * $period}]}]]] / 4.0}]
+    if {$final <= 0.0} {
+        error "$path: rf1 carries no carrier at the end"
+    }
+    set settled 2e-9
+    foreach offset {0 1 2 3 4 5 6 7} {
+        set windows {}
+        for {set k 0} {true} {incr k} {
+            set start [expr {$offset * 50e-12 + $k * $period}]
+            if {$start + $period > $last} {
+                break
+            }
+            lappend windows [list $start [expr {$start + $period}]]
+        }
+        foreach window $windows amplitude [wavedata::amplitudes $times $values 2.5e9 $windows] {
+            if {$amplitude <= 0.0 || abs(20.0 * log10($amplitude / $final)) > 0.5} {
+                set settled [expr {max($settled, [lindex $window 1])}]
+            }
+        }
+    }
+    expr {$settled - 2e-9}
+}
+
+proc ::model::settling {directory parameters vdd} {
+    set pins "com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4\
+            g_sho1 g_sho2 g_sho3 g_sho4 chip_ground"
+    set times {}
+    foreach {name title core extra} [list \
+            extracted "sp4t_core model bench: settling of the extracted core" "xcore $pins sp4t_core" "" \
+            model "sp4t_core model bench: settling of the Verilog-A model" "xcore $pins sp4t_core_model" \
+                [model_core $parameters $vdd]] {
+        set folder [file join $directory settling $name]
+        file mkdir $folder
+        simulate $folder settling [settling_deck $title $core $extra]
+        dict set times $name [settling_time [file join $folder settling.dat]]
+    }
+    return $times
 }
 
 # Running ngspice
@@ -592,16 +776,16 @@ proc ::model::parts {admittance frequency} {
 # with a substrate branch, a capacitance behind a resistance:
 #   Y = G + jwC + jwCs / (1 + jwRsCs)
 # The branch's time constant comes from the drop in capacitance against the rise in
-# conductance, and the fit matches both admittances exactly. Returns {G C Cs Rs}.
-proc ::model::substrate_fit {low high low_frequency high_frequency what} {
+# conductance, and the fit matches both admittances exactly. Returns {G C Cs Rs}, or nothing
+# where no branch fits.
+proc ::model::substrate_fit {low high low_frequency high_frequency} {
     variable pi
     lassign [parts $low $low_frequency] low_conductance low_capacitance
     lassign [parts $high $high_frequency] high_conductance high_capacitance
     set rise [expr {$high_conductance - $low_conductance}]
     set drop [expr {$low_capacitance - $high_capacitance}]
     if {$rise == 0.0 || $drop / $rise <= 0.0} {
-        error "$what fits no substrate branch: its conductance moves by $rise S\
-                and its capacitance by [expr {-$drop}] F from $low_frequency to $high_frequency Hz"
+        return {}
     }
     set tau [expr {$drop / $rise}]
     set low_omega [expr {2.0 * $pi * $low_frequency}]
@@ -615,19 +799,88 @@ proc ::model::substrate_fit {low high low_frequency high_frequency what} {
     list $conductance $capacitance $branch_capacitance [expr {$tau / $branch_capacitance}]
 }
 
-# A substrate branch to ground must be a positive capacitance and resistance. The series
-# device's through element may have a negative one, the pi image of the body resistance that
-# its two junctions share. Every element's own capacitance must be positive.
-proc ::model::element_fit {low high low_frequency high_frequency what to_ground} {
-    set fitted [substrate_fit $low $high $low_frequency $high_frequency $what]
-    lassign $fitted conductance capacitance branch_capacitance branch_resistance
-    if {$capacitance <= 0.0} {
-        error "$what has a capacitance of $capacitance F beside its substrate branch"
+# Every element must be non-negative, so that the model is passive whatever the fit gives.
+# Where the exact fit needs a negative element (the series device's through element carries
+# the pi image of the body resistance that its junctions share), the element is taken at the
+# row's frequency alone, as a conductance and a capacitance with no branch, and a negative
+# conductance there becomes zero. A negative capacitance at the row's frequency stops the fit.
+proc ::model::element_fit {low high low_frequency high_frequency what} {
+    set fitted [substrate_fit $low $high $low_frequency $high_frequency]
+    if {[llength $fitted] == 4 && [tcl::mathfunc::min {*}$fitted] >= 0.0} {
+        return [list {*}$fitted 0]
     }
-    if {$to_ground && $branch_capacitance <= 0.0} {
-        error "$what has a substrate branch of $branch_capacitance F and $branch_resistance ohm to ground"
+    lassign [parts $high $high_frequency] conductance capacitance
+    if {$capacitance < 0.0} {
+        error "$what has a capacitance of $capacitance F at $high_frequency Hz"
     }
-    return $fitted
+    list [expr {max($conductance, 0.0)}] $capacitance 0.0 0.0 1
+}
+
+# Admittance of a capacitance behind a resistance, jwC / (1 + jw tau), as {real imaginary}
+proc ::model::branch {capacitance tau frequency} {
+    variable pi
+    set omega [expr {2.0 * $pi * $frequency}]
+    set denominator [expr {1.0 + ($omega * $tau) ** 2}]
+    list [expr {$omega ** 2 * $capacitance * $tau / $denominator}] [expr {$omega * $capacitance / $denominator}]
+}
+
+proc ::model::subtract {admittance other} {
+    lmap x $admittance y $other {expr {$x - $y}}
+}
+
+# The series device's pi network holds the body that its two junctions share, a T of a
+# capacitance from each end to the body and a conductance from the body to ground. The T's pi
+# image puts a branch of negative capacitance c with the T's time constant into the through
+# element, and branches of a and b with the same time constant at the ends, where
+# c = ab / (a + b). The through element's exact fit gives c and the time constant, a and b are
+# split as the ends' own branches, and the images are taken out of all three elements, so that
+# the three fit with non-negative values. A negative conductance left in the through element
+# goes into both ends, which keeps each end's input admittance. Returns the elements left and
+# the T as {common_capacitance throw_capacitance conductance}, a T of nothing where the through
+# element shows no such branch.
+proc ::model::body_split {elements low_frequency high_frequency} {
+    set frequencies [list $low_frequency $high_frequency]
+    set body {0.0 0.0 1.0}
+    set through [substrate_fit {*}[dict get $elements series] {*}$frequencies]
+    if {[llength $through] == 4} {
+        lassign $through - capacitance branch_capacitance branch_resistance
+        if {$branch_capacitance < 0.0 && $branch_resistance < 0.0 && $capacitance + $branch_capacitance >= 0.0} {
+            set c [expr {-$branch_capacitance}]
+            set tau [expr {$branch_capacitance * $branch_resistance}]
+            set ratio 1.0
+            set common [substrate_fit {*}[dict get $elements series_common] {*}$frequencies]
+            set throw [substrate_fit {*}[dict get $elements series_throw] {*}$frequencies]
+            if {[llength $common] == 4 && [llength $throw] == 4 && [lindex $common 2] > 0.0
+                    && [lindex $throw 2] > 0.0} {
+                set ratio [expr {[lindex $common 2] / [lindex $throw 2]}]
+            }
+            set a [expr {$c * ($ratio + 1.0)}]
+            set b [expr {$a / $ratio}]
+            set body [list $a $b [expr {($a + $b) / $tau}]]
+            foreach element {series series_common series_throw} size [list $c $a $b] {
+                set left {}
+                foreach admittance [dict get $elements $element] f $frequencies {
+                    set image [branch $size $tau $f]
+                    if {$element eq "series"} {
+                        # jwc - jwc / (1 + jw tau)
+                        set image [list [expr {-[lindex $image 0]}] \
+                                [expr {2.0 * $::model::pi * $f * $c - [lindex $image 1]}]]
+                    }
+                    lappend left [subtract $admittance $image]
+                }
+                dict set elements $element $left
+            }
+        }
+    }
+    set conductance [lindex [dict get $elements series] end 0]
+    if {$conductance < 0.0} {
+        foreach element {series series_common series_throw} sign {-1.0 1.0 1.0} {
+            dict set elements $element [lmap admittance [dict get $elements $element] {
+                list [expr {[lindex $admittance 0] + $sign * $conductance}] [lindex $admittance 1]
+            }]
+        }
+    }
+    list $elements $body
 }
 
 proc ::model::on_resistance {conductance what} {
@@ -756,6 +1009,23 @@ proc ::model::loss_curve {path} {
     list [wavedata::times $wave] [lindex [dict get $wave columns] 1]
 }
 
+# Isolation of one selection from its transfer file: the largest transfer to an unselected
+# throw, as {frequencies isolations}
+proc ::model::isolation_curve {path selection} {
+    set wave [wavedata::read $path]
+    set others {}
+    foreach throw {1 2 3 4} {
+        if {$throw != $selection} {
+            lappend others [wavedata::column $wave transfer$throw]
+        }
+    }
+    set isolations {}
+    foreach first [lindex $others 0] second [lindex $others 1] third [lindex $others 2] {
+        lappend isolations [expr {-max($first, $second, $third)}]
+    }
+    list [wavedata::times $wave] $isolations
+}
+
 # Fit
 
 proc ::model::fit {directory core vdd} {
@@ -802,19 +1072,35 @@ proc ::model::fit {directory core vdd} {
                 dict lappend elements output_shunt [dict get $currents v${state}_sho${arm}_throw_throw $f]
             }
 
+            lassign [body_split $elements $low_frequency $high_frequency] elements body
+            foreach quantity {body_common_capacitance body_throw_capacitance body_conductance} value $body {
+                dict set parameters arm$arm series_${state}_$quantity $value
+            }
+
             dict for {element admittances} $elements {
                 set what "[string map {_ " "} $element] of arm $arm, $state"
-                lassign [element_fit {*}$admittances $low_frequency $high_frequency $what \
-                        [expr {$element ne "series"}]] conductance capacitance branch_capacitance branch_resistance
                 set name ${element}_$state
+                if {$element eq "series"} {
+                    # what is left of the through element is a conductance and a capacitance
+                    lassign [parts [lindex $admittances end] $high_frequency] conductance capacitance
+                    if {$capacitance < 0.0} {
+                        error "$what has a capacitance of $capacitance F beside its body"
+                    }
+                } else {
+                    lassign [element_fit {*}$admittances $low_frequency $high_frequency $what] \
+                            conductance capacitance branch_capacitance branch_resistance bounded
+                    if {$bounded} {
+                        puts "bounded: $what, without its substrate branch"
+                    }
+                    dict set parameters arm$arm ${name}_substrate_capacitance $branch_capacitance
+                    dict set parameters arm$arm ${name}_substrate_resistance $branch_resistance
+                }
                 if {$state eq "on" && $element in {series inner_shunt output_shunt}} {
                     dict set parameters arm$arm ${name}_resistance [on_resistance $conductance $what]
                 } else {
                     dict set parameters arm$arm ${name}_conductance $conductance
                 }
                 dict set parameters arm$arm ${name}_capacitance $capacitance
-                dict set parameters arm$arm ${name}_substrate_capacitance $branch_capacitance
-                dict set parameters arm$arm ${name}_substrate_resistance $branch_resistance
             }
         }
 
@@ -861,7 +1147,8 @@ proc ::model::fit {directory core vdd} {
     return $parameters
 }
 
-# Losses of both cores at each selection, as dicts selection -> {frequencies losses}
+# Loss and isolation of both cores at each selection, as core -> loss or isolation ->
+# selection -> {frequencies values}
 proc ::model::compare {directory tag parameters vdd start stop points} {
     set pins "com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4\
             g_sho1 g_sho2 g_sho3 g_sho4 chip_ground"
@@ -875,7 +1162,9 @@ proc ::model::compare {directory tag parameters vdd start stop points} {
         file mkdir $folder
         simulate $folder sparam [sparam_deck $title $core $extra $start $stop $points]
         foreach selection {1 2 3 4} {
-            dict set results $name $selection [loss_curve [file join $folder loss_$selection.dat]]
+            dict set results $name loss $selection [loss_curve [file join $folder loss_$selection.dat]]
+            dict set results $name isolation $selection \
+                    [isolation_curve [file join $folder transfer_$selection.dat] $selection]
         }
     }
     return $results
@@ -950,8 +1239,8 @@ proc ::model::run {arguments} {
         foreach {band low high} $bands {
             set worst 0.0
             foreach selection {1 2 3 4} {
-                lassign [dict get $results extracted $selection] frequencies extracted
-                lassign [dict get $results model $selection] - model
+                lassign [dict get $results extracted loss $selection] frequencies extracted
+                lassign [dict get $results model loss $selection] - model
                 foreach f $frequencies e $extracted m $model {
                     if {$f >= $low && $f <= $high} {
                         set worst [expr {max($worst, abs($m - $e))}]
@@ -962,19 +1251,41 @@ proc ::model::run {arguments} {
         }
     }
 
-    # The insertion loss row reads its loss at 10 GHz from 45 points from 1 to 12 GHz.
+    # The insertion loss row reads its loss at 10 GHz from 45 points from 1 to 12 GHz, which
+    # fall on 2 and 6 GHz too.
     set results [compare $directory row $parameters $vdd 1e9 12e9 45]
-    set extracted {}
-    set model {}
-    foreach selection {1 2 3 4} {
-        dict set extracted $selection [at_frequency [dict get $results extracted $selection] $frequency]
-        dict set model $selection [at_frequency [dict get $results model $selection] $frequency]
-        puts "selection $selection: loss [format %.4f [dict get $extracted $selection]] dB extracted,\
-                [format %.4f [dict get $model $selection]] dB model"
+    foreach {quantity frequency_ghz name} {
+        loss 10 insertion_loss_error_db
+        loss 2 loss_error_2ghz_db
+        loss 6 loss_error_6ghz_db
+        isolation 2 isolation_error_2ghz_db
+        isolation 6 isolation_error_6ghz_db
+        isolation 10 isolation_error_10ghz_db
+    } {
+        set extracted {}
+        set model {}
+        foreach selection {1 2 3 4} {
+            foreach core {extracted model} {
+                dict set $core $selection [at_frequency [dict get $results $core $quantity $selection] \
+                        [expr {$frequency_ghz * 1e9}]]
+            }
+            puts "selection $selection, $quantity at $frequency_ghz GHz:\
+                    [format %.4f [dict get $extracted $selection]] dB extracted,\
+                    [format %.4f [dict get $model $selection]] dB model"
+        }
+        lassign [worst_error $extracted $model] selection error
+        puts "$name = [format %.4g $error]"
     }
-    lassign [worst_error $extracted $model] selection error
-    puts "worst at selection $selection"
-    puts "insertion_loss_error_db = [format %.4g $error]"
+
+    set times [settling $directory $parameters $vdd]
+    puts "settling_extracted_ns = [format %.4g [expr {[dict get $times extracted] * 1e9}]]"
+    puts "settling_model_ns = [format %.4g [expr {[dict get $times model] * 1e9}]]"
+    puts "settling_error_ns = [format %.4g [expr {abs([dict get $times model] - [dict get $times extracted]) * 1e9}]]"
+
+    lassign [passivity $directory $parameters $vdd] value state frequency
+    puts "largest singular value of S with [expr {$state ? "throw $state selected" : "every throw off"}]\
+            at [format %.4g [expr {$frequency / 1e9}]] GHz"
+    puts "max_singular_value = [format %.6f $value]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -174,7 +174,7 @@ proc branch_admittance {conductance capacitance branch_capacitance branch_resist
 proc fit_known {values {low_frequency 2e9} {high_frequency 10e9}} {
     set low [branch_admittance {*}$values $low_frequency]
     set high [branch_admittance {*}$values $high_frequency]
-    lassign [::model::substrate_fit $low $high $low_frequency $high_frequency test] \
+    lassign [::model::substrate_fit $low $high $low_frequency $high_frequency] \
             conductance capacitance branch_capacitance branch_resistance
     list [near $conductance [lindex $values 0] 1e-6] [near $capacitance [lindex $values 1] 1e-6] \
             [near $branch_capacitance [lindex $values 2] 1e-6] [near $branch_resistance [lindex $values 3] 1e-6]
@@ -200,36 +200,45 @@ test substrate-fit-swapped {the two frequencies given in the other order give th
     set values {40e-6 6e-15 18e-15 550}
     set low [branch_admittance {*}$values 2e9]
     set high [branch_admittance {*}$values 10e9]
-    lmap first [::model::substrate_fit $low $high 2e9 10e9 test] \
-            second [::model::substrate_fit $high $low 10e9 2e9 test] {near $second $first 1e-9}
+    lmap first [::model::substrate_fit $low $high 2e9 10e9] \
+            second [::model::substrate_fit $high $low 10e9 2e9] {near $second $first 1e-9}
 } -result {1 1 1 1}
 
-test substrate-fit-no-pole {a capacitance that rises with the conductance fails} -body {
-    ::model::substrate_fit {1e-4 0.001} {5e-4 0.01} 2e9 10e9 "inner shunt of arm 1, off"
-} -returnCodes error -match glob -result {inner shunt of arm 1, off fits no substrate branch*}
+test substrate-fit-no-pole {a capacitance that rises with the conductance fits no branch} -body {
+    ::model::substrate_fit {1e-4 0.001} {5e-4 0.01} 2e9 10e9
+} -result {}
 
-test substrate-fit-flat {an admittance that does not move fails} -body {
-    ::model::substrate_fit {1e-4 0.002} {1e-4 0.01} 2e9 10e9 test
-} -returnCodes error -match glob -result {test fits no substrate branch*}
+test substrate-fit-flat {an admittance that does not move fits no branch} -body {
+    ::model::substrate_fit {1e-4 0.002} {1e-4 0.01} 2e9 10e9
+} -result {}
 
-test element-fit-ground {a negative branch to ground fails} -body {
-    set values {-20e-6 17e-15 -8e-15 -1200}
+proc element_known {values} {
     ::model::element_fit [branch_admittance {*}$values 2e9] [branch_admittance {*}$values 10e9] \
-            2e9 10e9 "series common of arm 2, off" 1
-} -returnCodes error -match glob -result {series common of arm 2, off has a substrate branch of -8*}
+            2e9 10e9 "series of arm 2, off"
+}
 
-test element-fit-through {the same branch between com and the throw is kept} -body {
-    set values {-20e-6 17e-15 -8e-15 -1200}
-    set fitted [::model::element_fit [branch_admittance {*}$values 2e9] [branch_admittance {*}$values 10e9] \
-            2e9 10e9 "series of arm 2, off" 0]
-    near [lindex $fitted 3] -1200 1e-6
-} -result 1
+test element-fit-exact {a passive element keeps its exact fit and is not bounded} -body {
+    set fitted [element_known {40e-6 6e-15 18e-15 550}]
+    list [near [lindex $fitted 0] 40e-6 1e-6] [near [lindex $fitted 2] 18e-15 1e-6] \
+            [near [lindex $fitted 3] 550 1e-6] [lindex $fitted 4]
+} -result {1 1 1 0}
 
-test element-fit-capacitance {a negative capacitance beside the branch fails} -body {
-    set values {40e-6 -3e-15 18e-15 550}
-    ::model::element_fit [branch_admittance {*}$values 2e9] [branch_admittance {*}$values 10e9] \
-            2e9 10e9 "output shunt of arm 4, on" 1
-} -returnCodes error -match glob -result {output shunt of arm 4, on has a capacitance of -3*}
+# At 10 GHz the negative branch gives -242 uS, and 11.13 fF of capacitance.
+test element-fit-bounded {a negative branch gives way to the element at 10 GHz, its conductance zero} -body {
+    set fitted [element_known {-20e-6 17e-15 -8e-15 -1200}]
+    list [lindex $fitted 0] [near [lindex $fitted 1] 11.135e-15 1e-3] [lindex $fitted 2] \
+            [lindex $fitted 3] [lindex $fitted 4]
+} -result {0.0 1 0.0 0.0 1}
+
+test element-fit-positive-conductance {a positive conductance at 10 GHz stays when the branch goes} -body {
+    set fitted [element_known {300e-6 17e-15 -8e-15 -1200}]
+    list [near [lindex $fitted 0] [lindex [branch_admittance 300e-6 17e-15 -8e-15 -1200 10e9] 0] 1e-9] \
+            [lindex $fitted 4]
+} -result {1 1}
+
+test element-fit-capacitance {a negative capacitance at 10 GHz fails} -body {
+    element_known {40e-6 -30e-15 18e-15 550}
+} -returnCodes error -match glob -result {series of arm 2, off has a capacitance of -*}
 
 # Threshold
 
@@ -423,13 +432,161 @@ test va-names-in-model {every fitted parameter is a parameter of the Verilog-A m
     lmap name [::model::va_names] {expr {$name in $declared ? [continue] : $name}}
 } -result {}
 
-test figures-substrate-units {a substrate branch prints in fF and ohm} -body {
+test figures-substrate-units {a substrate branch prints in fF and ohm, a body conductance in uS} -body {
     set parameters [fitted {0.5e-9 0.5e-9 0.5e-9 0.5e-9}]
-    dict set parameters arm1 series_off_substrate_capacitance -8e-15
-    dict set parameters arm1 series_off_substrate_resistance -1200
+    dict set parameters arm1 inner_shunt_off_substrate_capacitance 11e-15
+    dict set parameters arm1 inner_shunt_off_substrate_resistance 870
+    dict set parameters arm1 series_off_body_conductance 3.3e-3
     set figures [::model::unit_figures $parameters]
-    list [dict get $figures arm1_series_off_substrate_capacitance_ff] [dict get $figures arm1_series_off_substrate_resistance_ohm]
-} -result {-8 -1200}
+    list [dict get $figures arm1_inner_shunt_off_substrate_capacitance_ff] \
+            [dict get $figures arm1_inner_shunt_off_substrate_resistance_ohm] \
+            [dict get $figures arm1_series_off_body_conductance_us]
+} -result {11 870 3300}
+
+# Series body
+
+# Pi elements of a series device built from a through element G + jwC, a body T of a and b to
+# a body with conductance g, and at each end a conductance and capacitance with a branch.
+proc series_elements {through body common throw frequencies} {
+    lassign $through conductance capacitance
+    lassign $body a b g
+    set elements {}
+    foreach f $frequencies {
+        set omega [expr {2 * $::model::pi * $f}]
+        # Y-delta of the star jwa, jwb, g
+        set ya [list 0.0 [expr {$omega * $a}]]
+        set yb [list 0.0 [expr {$omega * $b}]]
+        set sum [list $g [expr {$omega * ($a + $b)}]]
+        set image_through [cdiv [cmul $ya $yb] $sum]
+        set image_common [cdiv [cmul $ya [list $g 0.0]] $sum]
+        set image_throw [cdiv [cmul $yb [list $g 0.0]] $sum]
+        dict lappend elements series [cadd $image_through [list $conductance [expr {$omega * $capacitance}]]]
+        dict lappend elements series_common [cadd $image_common [branch_admittance {*}$common $f]]
+        dict lappend elements series_throw [cadd $image_throw [branch_admittance {*}$throw $f]]
+    }
+    return $elements
+}
+
+proc cadd {x y} {list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]}
+proc cmul {x y} {
+    lassign $x a b
+    lassign $y c d
+    list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]
+}
+proc cdiv {x y} {
+    lassign $x a b
+    lassign $y c d
+    set norm [expr {$c * $c + $d * $d}]
+    list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]
+}
+
+# Ends whose own branches stand 6 to 5 as the body's capacitances, so that the split is exact.
+test body-split-known {a body of 18 and 15 fF behind 3.3 mS comes back, and nothing is left of it} -body {
+    set elements [series_elements {5e-6 9.4e-15} {18e-15 15e-15 3.3e-3} {40e-6 6e-15 1.2e-15 600} \
+            {35e-6 5e-15 1e-15 600} {2e9 10e9}]
+    lassign [::model::body_split $elements 2e9 10e9] left body
+    lassign $body a b g
+    lassign [::model::parts [lindex [dict get $left series] 1] 10e9] through_g through_c
+    list [near $a 18e-15 1e-3] [near $b 15e-15 1e-3] [near $g 3.3e-3 1e-3] \
+            [near $through_g 5e-6 1e-3] [near $through_c 9.4e-15 1e-3]
+} -result {1 1 1 1 1}
+
+test body-split-swapped {the body's ends swapped come back swapped} -body {
+    set elements [series_elements {5e-6 9.4e-15} {15e-15 18e-15 3.3e-3} {35e-6 5e-15 1e-15 600} \
+            {40e-6 6e-15 1.2e-15 600} {2e9 10e9}]
+    lassign [::model::body_split $elements 2e9 10e9] left body
+    lassign $body a b g
+    list [near $a 15e-15 1e-3] [near $b 18e-15 1e-3] [near $g 3.3e-3 1e-3]
+} -result {1 1 1}
+
+# With no body the through element's -20 uS goes into both ends, whose input admittances stay.
+test body-split-negative-conductance {a negative through conductance moves into both ends} -body {
+    set elements [dict create series {{-20e-6 1e-4} {-20e-6 5e-4}} \
+            series_common {{60e-6 3e-4} {90e-6 1e-3}} series_throw {{50e-6 3e-4} {80e-6 1e-3}}]
+    lassign [::model::body_split $elements 2e9 10e9] left body
+    set conductances {}
+    foreach element {series series_common series_throw} {
+        foreach admittance [dict get $left $element] {
+            lappend conductances [format %.4g [expr {[lindex $admittance 0] * 1e6}]]
+        }
+    }
+    list $body $conductances [lindex [dict get $left series] 1 1]
+} -result {{0.0 0.0 1.0} {0 0 40 70 30 60} 5e-4}
+
+# Passivity
+
+test singular-value-diagonal {unequal diagonals in both orders give the larger} -body {
+    list [::model::largest_singular_value {{{0.5 0} {0 0}} {{0 0} {0 0.9}}}] \
+            [::model::largest_singular_value {{{0 0.9} {0 0}} {{0 0} {0.5 0}}}]
+} -result {0.9 0.9}
+
+test singular-value-gain {a matrix with a gain of 2 in one entry gives 2, not 1 or 4} -body {
+    format %.6f [::model::largest_singular_value {{{0 0} {0 2}} {{0 0} {0 0}}}]
+} -result 2.000000
+
+test singular-value-unitary {a lossless matched two-port gives 1} -body {
+    set half [expr {sqrt(0.5)}]
+    format %.6f [::model::largest_singular_value [list [list {0 0} [list $half $half]] \
+            [list [list $half $half] {0 0}]]]
+} -result 1.000000
+
+test singular-value-square {a matrix that is not square fails} -body {
+    ::model::largest_singular_value {{{1 0} {0 0}} {{0 0}}}
+} -returnCodes error -match glob -result {S-matrix is not square*}
+
+# Isolation
+
+# The worst unselected throw is throw 3 at 2 GHz and throw 2 at 6 GHz. With throw 2 selected,
+# throw 1's -1 dB is the worst.
+test isolation-worst {the largest transfer to an unselected throw sets the isolation} -body {
+    lmap selection {1 2} {
+        lassign [::model::isolation_curve [file join $cases transfer_1.dat] $selection] frequencies values
+        list [lmap f $frequencies {format %.4g $f}] $values
+    }
+} -result {{{2e+09 6e+09} {50.0 40.0}} {{2e+09 6e+09} {1.0 1.0}}}
+
+test isolation-missing-column {a transfer file without a throw's column fails} -body {
+    ::model::isolation_curve [file join $cases transfer_short.dat] 1
+} -returnCodes error -match glob -result {*no column transfer4*}
+
+# Settling
+
+# A carrier at 2.5 GHz on rf1 whose amplitude steps from before to after at a time, 10 ps a point
+proc carrier_file {name before after step {stop 14e-9}} {
+    set path [file join $::scratch $name.dat]
+    set channel [open $path w]
+    puts $channel " time v(rf1)"
+    for {set k 0} {$k * 10e-12 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set amplitude [expr {$t < $step ? $before : $after}]
+        puts $channel [format " %.10e %.10e" $t [expr {$amplitude * sin(2 * $::model::pi * 2.5e9 * $t)}]]
+    }
+    close $channel
+    return $path
+}
+
+# The last window to hold the old level for 100 ps ends 0.3 ns after the step. The window after
+# it holds the last 50 ps of the old level near a zero of the carrier, within 0.5 dB.
+test settling-step {a step at the change settles when the last window that holds it ends} -body {
+    list [format %.3g [expr {[::model::settling_time [carrier_file down 0.1 0.05 2e-9]] * 1e9}]] \
+            [format %.3g [expr {[::model::settling_time [carrier_file up 0.05 0.1 2e-9]] * 1e9}]]
+} -result {0.3 0.3}
+
+test settling-late {a step 1 ns after the change reads 1 ns more} -body {
+    format %.3g [expr {[::model::settling_time [carrier_file late 0.05 0.1 3e-9]] * 1e9}]
+} -result 1.3
+
+test settling-small {a step of 0.3 dB is settled from the start} -body {
+    format %.3g [expr {[::model::settling_time [carrier_file small 0.1 0.1035 2e-9]] * 1e9}]
+} -result 0
+
+test settling-short {a record that ends before 10 ns fails} -body {
+    ::model::settling_time [carrier_file short 0.1 0.05 2e-9 8e-9]
+} -returnCodes error -match glob -result {*too short for settling*}
+
+test settling-silent {a record with no carrier at the end fails} -body {
+    ::model::settling_time [carrier_file silent 0.1 0.0 2e-9]
+} -returnCodes error -match glob -result {*no carrier at the end*}
 
 # Command line and ngspice
 
