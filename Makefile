@@ -61,7 +61,7 @@ typical: netlists extracted
 tcltest: netlists extracted
 	$(TCLSH) tests/all.tcl
 
-signoff: netlists extracted
+signoff: netlists extracted routed
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  log=build/signoff-$$(basename $$config .toml).log; \

@@ -1,8 +1,9 @@
 waspfourthrow function bench: every control sequence at a 1 GHz carrier
 .include ../cells/sp4t_lmatch.spice
 
-* whole circuit at transistor level
-.include ../build/benches/waspfourthrow_flat.inc
+* whole circuit at transistor level, with the sequencer as the flow routed it
+.include ../build/benches/waspfourthrow_routed_flat.inc
+.include ../build/spice/sp4t_sequencer_routed.spice
 
 * supplies, controls and stop time
 .include ../build/benches/function.inc

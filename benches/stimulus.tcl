@@ -8,7 +8,7 @@ namespace eval ::stimulus {
 # Sequence file
 
 proc ::stimulus::parse {text} {
-    set sequence [dict create period 4.0 ramp 0.5 start_sel 0 start_en 0 clock_stop "" end "" events {}]
+    set sequence [dict create period 4.0 ramp 0.5 start_sel 0 start_en 0 start_nbias 0 clock_stop "" end "" events {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -53,16 +53,16 @@ proc ::stimulus::expect_number {number word} {
 }
 
 proc ::stimulus::assignment {number word} {
-    if {![regexp {^(sel|en)=(\d)$} $word -> name value]} {
-        error "line $number: '$word' is not sel=N or en=N"
+    if {![regexp {^(sel|en|nbias)=(\d)$} $word -> name value]} {
+        error "line $number: '$word' is not sel=N, en=N or nbias=N"
     }
-    if {($name eq "sel" && $value > 3) || ($name eq "en" && $value > 1)} {
+    if {($name eq "sel" && $value > 3) || ($name ne "sel" && $value > 1)} {
         error "line $number: '$word' is out of range"
     }
     return [list $name $value]
 }
 
-# event CYCLE OFFSET_NS [sel=N] [en=N] [check=KIND:THROW]
+# event CYCLE OFFSET_NS [sel=N] [en=N] [nbias=N] [check=KIND:THROW]
 proc ::stimulus::event {number words} {
     set cycle [lindex $words 1]
     set offset [lindex $words 2]
@@ -177,6 +177,7 @@ proc ::stimulus::sources {sequence} {
     lappend lines [pwl enable enable_source [level_points $sequence en]]
     lappend lines [pwl select0 select0_source [bit_points $select_levels 0]]
     lappend lines [pwl select1 select1_source [bit_points $select_levels 1]]
+    lappend lines [pwl nbias nbias_source [level_points $sequence nbias]]
     return [join $lines \n]\n
 }
 

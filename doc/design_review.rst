@@ -204,6 +204,16 @@ what was done about each.
      - A test fits the model afresh at tt and compares every parameter with the committed
        file, failing past 0.1% (or 0.01 of the unit near zero).
      - ``tests/model_parameters.test`` in ``make test``
+   * - DR24
+     - medium
+     - The whole-circuit decks simulated a gate netlist from the project's own Yosys script,
+       while the flow synthesised, buffered and routed another netlist that no deck ran.
+     - ``make routed`` converts the flow's routed netlist (clock tree, buffers and ties
+       included) to SPICE as ``sp4t_sequencer_routed``, and the ``function`` bench runs the whole
+       circuit with it. The flow runs once in a CI run, in ``build/flow`` ahead of sign-off, and
+       the ``flow`` bench times and reads that run.
+     - ``function`` at tt on the routed netlist, and ``tests/verilog_to_spice.test`` for the
+       conversion of the clock tree's dummy loads
    * - DR25
      - low
      - The extracted core held 17 nodes on no net, each tied off by Magic through 1e15 ohm,

@@ -141,9 +141,9 @@ proc ::flow::main {arguments} {
     variable root
     variable platform
     variable design
-    set options [dict create -work "" -cores 2]
+    set options [dict create -work "" -cores 2 -reuse 0]
     if {[llength $arguments] % 2} {
-        error "usage: flow.tcl ?-work FOLDER? ?-cores N?"
+        error "usage: flow.tcl ?-work FOLDER? ?-cores N? ?-reuse 0|1?"
     }
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
@@ -164,10 +164,23 @@ proc ::flow::main {arguments} {
     if {![string is entier -strict $cores] || $cores < 1} {
         error "-cores must be a positive count"
     }
+    set reuse [dict get $options -reuse]
+    if {$reuse ni {0 1}} {
+        error "-reuse must be 0 or 1"
+    }
     file mkdir $work
 
+    # With -reuse the results of the last run in the folder are timed and read, and a folder
+    # without them fails below.
     set start [clock seconds]
-    run_flow $work $cores
+    if {!$reuse} {
+        run_flow $work $cores
+    } else {
+        set routed [file join $work results $platform $design base 6_final.odb]
+        if {![file isfile $routed]} {
+            error "$routed is missing: run make flow first"
+        }
+    }
     set reports [run_timing $work]
     set logs [file join $work logs $platform $design base]
     set violations [route_violations [file join $logs 5_2_route.json]]

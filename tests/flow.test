@@ -151,4 +151,17 @@ test flow-cli-3 {a flow folder without a Makefile fails} -body {
     cli [file join $::scratch nokit]
 } -result {1 0}
 
+test flow-reuse-empty {reusing a folder that holds no flow results fails and prints no figure} -body {
+    set work [file join $::scratch empty]
+    file delete -force $work
+    set code [catch {exec [info nameofexecutable] [file join $::root scripts flow.tcl] \
+            -work $work -reuse 1 2>@1} message]
+    list $code [string match {*is missing*} $message] [regexp -all -line {^\S+ = } $message]
+} -result {1 1 0}
+
+test flow-reuse-value {a -reuse that is not 0 or 1 fails} -body {
+    list [catch {exec [info nameofexecutable] [file join $::root scripts flow.tcl] \
+            -work [file join $::scratch empty] -reuse yes 2>@1} message] [string match {*-reuse must be 0 or 1*} $message]
+} -result {1 1}
+
 cleanupTests

@@ -57,4 +57,19 @@ test stimulus-9 {a sequence that ends before its last checked event fails} -body
     stimulus::schedule [stimulus::parse "event 1 0.2 en=1 check=enable:1\nend 1\n"]
 } -returnCodes error -result {the sequence ends before its last checked event}
 
+test stimulus-nbias-1 {nbias starts high, falls and rises with 150 ps edges} -body {
+    lmap {time level} [stimulus::level_points [sequence_of nbias.seq] nbias] {
+        format "%.3f %d" $time $level
+    }
+} -result {{0.000 1} {22.200 1} {22.350 0} {38.200 0} {38.350 1}}
+
+test stimulus-nbias-2 {every sequence drives nbias_source, low where it never names nbias} -body {
+    list [regexp -line {^vnbias nbias_source 0 pwl\(0.0000n 0\)} [stimulus::sources [sequence_of two_segments.seq]]] \
+            [regexp -line {^vnbias nbias_source 0 pwl\(0.0000n \{vdd\}} [stimulus::sources [sequence_of nbias.seq]]]
+} -result {1 1}
+
+test stimulus-nbias-3 {nbias=2 fails} -body {
+    stimulus::parse "start nbias=2\nend 4\n"
+} -returnCodes error -match glob -result {line 1:*out of range}
+
 cleanupTests

@@ -36,6 +36,18 @@ test pin-order {pins follow the kit's .subckt line, not the instance} -body {
     convert pin_order
 } -result [list 0 [read_text [file join $cases pin_order.spice]]]
 
+test open-output {a dummy load's open output gets a node of its own where -open names the pin} -body {
+    convert clock_load -name routed_copy -open Y
+} -result [list 0 [read_text [file join $cases clock_load.spice]]]
+
+test open-output-unnamed {an open output fails where -open does not name it} -body {
+    convert clock_load
+} -match glob -result {1 {verilog_to_spice: pin Y of clkload0 (sg13g2_inv_1, line 14) is not connected*}}
+
+test open-input {-open Y leaves an open input a failure} -body {
+    convert open_input -open Y
+} -match glob -result {1 {verilog_to_spice: pin B of gate (sg13g2_nand2_1, line 7) is not connected*}}
+
 test unknown-cell {a cell missing from the kit fails} -body {
     convert unknown_cell
 } -match glob -result {1 *sg13g2_frobnicate_1*is not in*}

@@ -1,0 +1,9 @@
+/* A cell whose input is left open */
+
+module open_input (a, y);
+ input a;
+ output y;
+
+ sg13g2_nand2_1 gate (.A(a),
+    .Y(y));
+endmodule
