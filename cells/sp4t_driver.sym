@@ -74,6 +74,9 @@ T {g_sho4} 115 104 0 1 0.2 0.2 {}
 L 4 0 -170 0 -150 {}
 B 5 -2.5 -172.5 2.5 -167.5 {name=vdd dir=inout}
 T {vdd} 5 -145 0 0 0.2 0.2 {}
+L 4 40 150 40 170 {}
+B 5 37.5 167.5 42.5 172.5 {name=vneg dir=inout}
+T {vneg} 45 133 0 0 0.2 0.2 {}
 L 4 0 150 0 170 {}
 B 5 -2.5 167.5 2.5 172.5 {name=vss dir=inout}
 T {vss} 5 133 0 0 0.2 0.2 {}
