@@ -9,7 +9,8 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 ARMS = sp4t_arm1 sp4t_arm2 sp4t_arm3 sp4t_arm4
 NETLISTS = $(ARMS:%=build/spice/%.spice) build/spice/sp4t_core.spice \
-	build/spice/sp4t_driver.spice build/spice/sp4t_sequencer.spice
+	build/spice/sp4t_driver.spice build/spice/sp4t_sequencer.spice \
+	build/spice/sp4t_bias_osc.spice build/spice/sp4t_bias_pump.spice
 SEQUENCES = $(wildcard benches/*.seq)
 STIMULI = $(SEQUENCES:benches/%.seq=build/benches/%.inc) $(SEQUENCES:benches/%.seq=build/benches/%.schedule) \
 	build/benches/waspfourthrow_flat.inc

@@ -1,13 +1,20 @@
 waspfourthrow core_sparam bench: S-parameters of the core alone, gates through the drivers
 .include ../build/spice/sp4t_driver.spice
+.include ../build/spice/sp4t_bias_osc.spice
+.include ../build/spice/sp4t_bias_pump.spice
 
 * core under test, no matching inductor
 xcore com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4
 + g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4 0 sp4t_core
 xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
 + g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4
-+ vdd 0 sp4t_driver
++ vdd vneg 0 sp4t_driver
 vdd vdd 0 {vdd}
+
+* negative-bias generator with nbias low
+vnbias nbias 0 0
+xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
+xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
 
 * driver inputs, selected<i> = 1 selects throw i
 .param selected1=0 selected2=0 selected3=0 selected4=0

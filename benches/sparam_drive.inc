@@ -2,8 +2,13 @@
 * selected<i> = 1 selects throw i. The deck defines chip_ground and the core.
 xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
 + g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4
-+ vdd chip_ground sp4t_driver
++ vdd vneg chip_ground sp4t_driver
 vdd vdd chip_ground {vdd}
+
+* negative-bias generator with nbias low
+vnbias nbias chip_ground 0
+xoscillator nbias vneg phase phase_b vdd chip_ground sp4t_bias_osc
+xpump phase phase_b nbias vneg vdd chip_ground sp4t_bias_pump
 
 * driver inputs
 .param selected1=0 selected2=0 selected3=0 selected4=0

@@ -6,6 +6,7 @@ xbuffer_clock clk clock_source vbench 0 sg13g2_buf_2
 xbuffer_enable en enable_source vbench 0 sg13g2_buf_1
 xbuffer_select0 sel0 select0_source vbench 0 sg13g2_buf_1
 xbuffer_select1 sel1 select1_source vbench 0 sg13g2_buf_1
+xbuffer_nbias nbias nbias_source vbench 0 sg13g2_buf_1
 
 rload1 rf1 0 50
 rload2 rf2 0 50

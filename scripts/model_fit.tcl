@@ -296,7 +296,13 @@ proc ::model::header {title} {
 }
 
 proc ::model::driver_instance {name inputs outputs} {
-    return "$name [join $inputs { }] [join $outputs { }] vdd 0 sp4t_driver"
+    return "$name [join $inputs { }] [join $outputs { }] vdd vneg 0 sp4t_driver"
+}
+
+# The drivers' negative rail comes from the generator with nbias low, as in the specified mode.
+proc ::model::generator {} {
+    join [list "vnbias nbias 0 0" "xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc" \
+            "xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump"] \n
 }
 
 proc ::model::driver {prefix level} {
@@ -352,7 +358,7 @@ proc ::model::block {name arms wiring arm role prefix} {
 proc ::model::admittance_deck {arms wiring} {
     variable fit_frequencies
     set lines [list [header "sp4t_core model fit: device admittances at 2 and 10 GHz"]]
-    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines "vdd vdd 0 {vdd}" [generator]
     # Each gate has a driver output of its own, as in the core.
     foreach {state level} {on 0 off "{vdd}"} {
         foreach drive {common throw} {
@@ -425,7 +431,7 @@ proc ::model::dc_deck {arms vdd} {
 # The channel ends are grounded, where the core has 50 ohm ports and the other devices.
 proc ::model::step_deck {arms wiring} {
     set lines [list [header "sp4t_core model fit: gate steps through driver and gate resistor"]]
-    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines "vdd vdd 0 {vdd}" [generator]
     set outputs {}
     foreach role {ser shi sho} {
         foreach arm {1 2 3 4} {
@@ -619,7 +625,8 @@ proc ::model::passivity {directory parameters vdd} {
 proc ::model::settling_deck {title core_line extra} {
     set lines [list [header $title]]
     lappend lines ".include [file normalize cells/sp4t_lmatch.spice]" $extra
-    lappend lines "xmatch rfc com sp4t_lmatch" $core_line "lground chip_ground 0 0" "vdd vdd 0 {vdd}"
+    lappend lines "xmatch rfc com sp4t_lmatch" $core_line "lground chip_ground 0 0" "vdd vdd 0 {vdd}" \
+            [generator]
     set outputs {}
     foreach role {ser shi sho} {
         foreach arm {1 2 3 4} {
