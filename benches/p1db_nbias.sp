@@ -1,0 +1,36 @@
+waspfourthrow p1db_nbias bench: input 1 dB compression at 5 GHz in the negative-bias mode on sp4t_core
+.include ../cells/sp4t_lmatch.spice
+
+* core as drawn, rf1 selected
+xmatch rfc com sp4t_lmatch
+xcore com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4
++ g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4 0 sp4t_core
+.include rf1_selected.inc
+
+* The pump starts from its settled state. The operating point holds vneg at -vdd/2, which a
+* run of 4 ns could not reach from vss.
+.ic v(vneg)={-vdd/2}
+
+* 50 ohm source of available power (dBm)
+.param available_power=-10
+.param amplitude={sqrt(0.4*pwr(10, available_power/10))}
+vsource vs 0 dc 0 sin(0 {amplitude} 5e9)
+rsource vs rfc 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alterparam nbias_high = 1
+foreach level -10 -6 -2 2 6 8 10 11 12 13 14 15 16 17 18 19 20
+  alterparam available_power = $level
+  reset
+  tran 2p 4n 0 2p
+  wrdata p1db_{$level}.dat v(vs) v(rf1)
+  meas tran vneg_low min v(vneg) from=2n to=4n
+  meas tran vneg_high max v(vneg) from=2n to=4n
+  echo "level $level dBm: vneg from $&vneg_low to $&vneg_high V"
+  destroy all
+end
+.endc
+.end
