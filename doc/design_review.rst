@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before any design work, by hand analysis
 from the kit's model files. Each fault found is listed below with the case that showed it,
 the fix that the plan now carries and the test or run that covers it. Every covering test
-and run is built and runs in CI or as the make target named.
+and run is built and runs in CI or as the make target named. DR16 to DR20 come from a later
+review of the plan's negative-bias mode, and DR21 to DR25 from a review of the landed switch,
+its layout and its model.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +171,50 @@ what was done about each.
        off series devices at the common node come first.
      - ``make currents`` (``benches/p1db_currents.sp`` at tt and ff_hot, 9 and 14 dBm), and
        ``make bulk`` for what floating the bodies would change (``doc/bulk_bodies.rst``)
+   * - DR16
+     - high
+     - Drivers that swing from vdd to vneg put up to 1.98 V (ff_cold) across their devices,
+       over the 1.6 V that the sg13_lv card allows for every terminal pair.
+     - The level shifters, the twelve output inverters, the pump's tie switch and its shifter
+       and the divider switch of the oscillator are sg13_hv, with their NMOS in isolated
+       p-wells (``isolbox``) at vneg. Their drain-body voltage of up to 1.98 V, 2.3 V while
+       switching, is shown against 3.0 V, because the hv card's 1.6 V for drain-body
+       contradicts its own 3.3 V drain-source rating with the body at the source.
+     - ``stress`` (every hv device, both modes, every corner), and ``driver_resistance`` for
+       the drive that the hv devices keep with ``nbias`` low
+   * - DR17
+     - high
+     - A pump whose transfer devices are all PMOS cannot reach -0.6 V at ss_cold.
+     - Cross-coupled pump with lv PMOS switches to vss and lv NMOS transfer devices to vneg,
+       each in an isolated p-well switched to the lower of its two terminals.
+     - ``bias_pump`` (row ``pump_current`` at every corner) and ``nbias_startup`` at every
+       corner with the drivers as the load
+   * - DR18
+     - high
+     - A 5 pF reservoir sized for one change lets vneg leave its window by the second change
+       of a fast sequence.
+     - Pump of at least 40 uA at ss_cold into -0.5 V, an oscillator of 40 MHz or more, a
+       reservoir of at least 10 pF, and vneg held in its window under one change each 16 ns
+       for 2 us. The drivers as drawn push about 2 pC into vneg per change, five times the
+       plan's 0.4 pC (``doc/negative_bias.rst``).
+     - ``nbias_load`` (rows ``nbias_load_high`` and ``nbias_load_low``) and ``nbias_switching``
+       at every corner
+   * - DR19
+     - high
+     - A free-running pump held by a shunt element would draw about 40 uA and drift 2 mV/K.
+     - Skip mode: a comparator runs the oscillator only while the tap of an rhigh divider
+       from vdd to vneg, one third of the way up, is above vss, so vneg settles at -vdd/2.
+     - ``nbias_idle`` at tt from a transient, ``vneg_v`` of ``nbias_startup`` at every corner,
+       and the loop's ripple in ``doc/negative_bias.rst``
+   * - DR20
+     - high
+     - A negative gate bias does nothing for drain-source voltage, so the mode's P1dB would sit
+       past the 1.5 V that the sg13_lv card gives for drain-source.
+     - The mode quotes a rated input power, the highest input at which every arm device stays
+       within 1.5 V and every hv device within 3.0 V from simulated node voltages, beside its
+       P1dB, and the datasheet's absolute maximum ratings carry both modes.
+     - ``stress`` at every corner (rows ``rated_input_nbias``), ``p1db_nbias_schematic`` and
+       ``p1db_nbias``
    * - DR21
      - medium
      - The fitted model had negative elements. At tt the series device of arm 1 had an off

@@ -295,7 +295,9 @@ proc ::merge_fingers::merge {text} {
     return [dict create text [join $lines \n]\n instances $instances devices [dict size $groups]]
 }
 
-proc ::merge_fingers::run {input output} {
+# Reads a netlist, passes its text to the command, which returns a dict with the new text, and
+# writes that whole, so that a failed run leaves no partial netlist under the output's name.
+proc ::merge_fingers::rewrite {input output command} {
     if {[catch {open $input r} channel]} {
         return -code error "cannot read $input: $channel"
     }
@@ -304,16 +306,19 @@ proc ::merge_fingers::run {input output} {
         return -code error "cannot read $input: $text"
     }
     close $channel
-    if {[catch {merge $text} outcome]} {
+    if {[catch {{*}$command $text} outcome]} {
         return -code error "$input: $outcome"
     }
-
-    # written whole, so that a failed run leaves no partial netlist under the output's name
     set partial $output.partial
     set channel [open $partial w]
     puts -nonewline $channel [dict get $outcome text]
     close $channel
     file rename -force $partial $output
+    return $outcome
+}
+
+proc ::merge_fingers::run {input output} {
+    set outcome [rewrite $input $output ::merge_fingers::merge]
     return "$input: [dict get $outcome instances] MOS instances became [dict get $outcome devices] devices"
 }
 

@@ -175,19 +175,7 @@ proc ::resistor_bodies::fold {text} {
 }
 
 proc ::resistor_bodies::run {input output} {
-    if {[catch {open $input r} channel]} {
-        return -code error "cannot read $input: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    if {[catch {fold $text} outcome]} {
-        return -code error "$input: $outcome"
-    }
-    set partial $output.partial
-    set channel [open $partial w]
-    puts -nonewline $channel [dict get $outcome text]
-    close $channel
-    file rename -force $partial $output
+    set outcome [merge_fingers::rewrite $input $output ::resistor_bodies::fold]
     return "$input: [dict get $outcome bodies] resistor bodies folded onto their terminals"
 }
 
