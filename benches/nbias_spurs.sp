@@ -39,6 +39,11 @@ rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
 
+* At ss_cold the operating point with nbias high fails in every stepping method, on the
+* isolated wells' junctions, which carry almost no current there. 1 TOhm from every node to
+* ground lets dynamic gmin stepping find it and leaks 1 pA per volt.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,6 +17,11 @@ xcore com rf1 rf2 rf3 rf4 g_ser1 g_ser2 g_ser3 g_ser4
 vsource vs 0 dc 0 sin(0 {amplitude} 5e9)
 rsource vs rfc 50
 
+* At ss_cold the operating point with nbias high fails in every stepping method, on the
+* isolated wells' junctions, which carry almost no current there. 1 TOhm from every node to
+* ground lets dynamic gmin stepping find it and leaks 1 pA per volt.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -16,6 +16,11 @@ xmatch rfc com sp4t_lmatch
 vsource vs 0 dc 0 sin(0 {amplitude} 5e9)
 rsource vs rfc 50
 
+* At ss_cold the operating point with nbias high fails in every stepping method, on the
+* isolated wells' junctions, which carry almost no current there. 1 TOhm from every node to
+* ground lets dynamic gmin stepping find it and leaks 1 pA per volt.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -210,3 +210,68 @@ Datasheet switching plot on the extracted core
   ``v(xcore.xarm1.gate_ser)``. Cause: in the extracted core the gate net is
   ``xarm1_gate_ser``, and signoff renames the probe to that. Fix: ``scripts/plots.tcl`` takes
   either name, with a test for each. Run: ``make plots``.
+
+Rhigh body capacitance as an integer
+  Symptom: ``scripts/resistor_bodies.tcl`` stopped on the first extraction with "expected
+  integer but got 1.231e-17". Cause: ``dict incr`` adds integers only. Fix: the couplings are
+  summed with ``expr``. Run: ``make extracted``.
+
+Passive model without the series body
+  Symptom: the first passive fit, which dropped the series device's negative branch, put the
+  model's loss at 10 GHz 0.15 to 0.20 dB above the extraction's over the corners, against
+  0.0002 dB before. Cause: the through element's negative conductance went missing from the
+  load of each off arm at ``com``. Fix: the series body is kept as a T with a node of its own,
+  which brought the error back to 0.0002 dB. Run: ``model`` at every corner.
+
+Settling measure on unsorted windows
+  Symptom: the model's first settling comparison read 11.95 ns on both cores, most of the
+  record. Cause: the final amplitude was taken over four windows listed last to first, and
+  the Fourier projection takes sorted windows only. Fix: the windows run first to last, and
+  ``tests/model_fit.test`` has known steps. An earlier try also stopped on a last window
+  that ended one rounding step past the data. Run: ``model``.
+
+Clock tree loads in the routed netlist
+  Symptom: ``scripts/verilog_to_spice.tcl`` refused the flow's routed netlist: pin Y of
+  ``clkload0`` is not connected. Cause: the clock tree adds inverters as dummy loads with
+  their outputs open. Fix: ``-open Y`` gives such an output a node of its own, and an open
+  input still fails. Run: ``make routed``.
+
+Operating point of the pump alone
+  Symptom: with ideal clocks and no oscillator, the pump's operating point put vneg at
+  -1.6 V with 10 mA through the tie switch and the p-wells at -3.6 V. Cause: the isolated
+  wells have no DC path but their junctions, whose model leaves them nearly undefined. Fix:
+  the pump's bench starts with ``uic``, and every deck with the whole generator checks vneg
+  at its start. With the oscillator attached and ``nbias`` low the operating point is right.
+  Run: ``bias_pump``, and an operating point of the generator in a scratch deck.
+
+Operating point of the mode at ss_cold
+  Symptom: ``p1db_nbias_schematic`` at ss_cold failed gmin and source stepping at every
+  level, fell back to a transient operating point of several minutes each, and lost the
+  initial condition on vneg (-0.78 V instead of -0.54 V). Cause: at -40 C the junctions of
+  the isolated wells carry almost no current, so the wells float in the operating point.
+  Fix: the mode's decks set ``rshunt=1e12``, with which dynamic gmin stepping converges in
+  18 s and vneg holds at -0.54 V. Run: ``p1db_nbias_schematic --corner ss_cold``.
+
+Spur record without a burst
+  Symptom: the first ``nbias_spurs`` at tt gave -121.8 dBm from a slow ramp of vneg. Cause:
+  in skip mode with the switch at rest the pump runs one burst every few microseconds, and
+  the 1.31 us record held none. Fix: the script counts the pump's clock edges in the record
+  and fails without one. Run: ``nbias_spurs``.
+
+Transfer from vneg in a false operating point
+  Symptom: the AC transfer from vneg to the ports, taken through the generator with
+  ``nbias`` high, ran from an operating point with vneg at +0.38 V. Cause: the pump's
+  operating point with its clocks at rest is not the pumped state, and ``.nodeset`` did not
+  move it. Fix: the bench takes the transfer on a second copy of the core and drivers whose
+  rail sits on a unit AC source at -vdd/2, beside the generator's own circuit for the ripple.
+  Run: ``nbias_spurs``.
+
+Compression of the mode at ss_hot
+  Symptom: ``p1db_nbias_schematic`` gave 12.9 dBm at ss_hot against at least 14, while tt
+  gave 15.1, ff_hot 15.5 and ff_cold 16.8 dBm. Cause: at 13 dBm the off devices' channels
+  carry nothing, so the negative bias works, but their junctions to the substrate carry
+  1.9 mA each at the series devices on ``com`` and 0.9 mA at each shunt of ``rf1``, because
+  at 85 C they forward-bias at a lower voltage. Trials with vneg forced to -0.7 and -0.9 V
+  gave 13.0 and 13.1 dBm, so more bias does not help. Not fixed: the row stays pending.
+  Run: ``p1db_nbias_schematic`` at every corner, and the device currents of a scratch copy
+  of its ss_hot deck at 9 and 13 dBm.
