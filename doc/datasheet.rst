@@ -3,8 +3,10 @@ waspfourthrow: SP4T band-select switch on SG13G2
 
 waspfourthrow routes a common RF port ``rfc`` to one of four throws ``rf1`` to ``rf4``, chosen
 by a 2-bit select, and grounds the three other throws through shunt devices. It carries its own
-gate drivers and a break-before-make sequencer, runs from one 1.2 V supply with no negative
-rail and no DC blocking capacitors, and draws well under 1 uA with the clock stopped. It is
+gate drivers and a break-before-make sequencer, runs from one 1.2 V supply with no external
+negative rail and no DC blocking capacitors, and draws well under 1 uA with the clock stopped.
+A negative-bias mode, chosen by ``nbias``, makes a rail of -vdd/2 on chip and holds the off
+gates on it, which raises the compression point where the junctions allow. It is
 built on IHP SG13G2 with bulk ``sg13_lv_nmos`` devices and follows the high-isolation SP4T of
 Cardoso's thesis ("Design of High-Isolation and Wideband RF Switches in SiGe BiCMOS Technology
 for Radar Applications", section 2.3).
@@ -31,7 +33,9 @@ Block diagram
                +---------+         +--[ser3]-- ... arm 3 ... ------------------o rf3
                                    +--[ser4]-- ... arm 4 ... ------------------o rf4
                                         ^ each gate through its own 7 kOhm rhigh resistor
-    sel[1:0] en clk --> sp4t_sequencer --> 8 controls --> sp4t_driver (12 inverters)
+    sel[1:0] en clk --> sp4t_sequencer --> 8 controls --> sp4t_driver (level shifters, 12 inverters)
+                                                                ^ pull-downs on vneg
+    nbias --> sp4t_bias_osc --> sp4t_bias_pump --> vneg: vss with nbias low, -vdd/2 with nbias high
 
 Each arm is a series device from ``com`` to its throw, an inner shunt beside the series device
 and an output shunt at the throw edge of the core. The two shunts of a throw are driven
@@ -64,6 +68,10 @@ Pins
    * - ``clk``
      - input
      - sequencer clock, 250 MHz
+   * - ``nbias``
+     - input
+     - 1 selects the negative-bias mode, asynchronous and static. It may change at any time,
+       also while a throw is routed
    * - ``vdd``
      - supply
      - 1.2 V

@@ -15,7 +15,9 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
             +---------+         +--[ser3]-- ... arm 3 ... ------------------o rf3
                                 +--[ser4]-- ... arm 4 ... ------------------o rf4
                                      ^ each gate through its own 7 kOhm rhigh resistor
- sel[1:0] en clk --> sp4t_sequencer --> 8 controls --> sp4t_driver (12 inverters)
+ sel[1:0] en clk --> sp4t_sequencer --> 8 controls --> sp4t_driver (level shifters, 12 inverters)
+                                                             ^ pull-downs on vneg
+ nbias --> sp4t_bias_osc --phase--> sp4t_bias_pump --> vneg: vss with nbias low, -vdd/2 with nbias high
 ```
 
 ## Results
@@ -161,7 +163,9 @@ pads whose grounds meet the chip ground without a shared path.
 | `sp4t_arm1` .. `sp4t_arm4` | `cells/sp4t_armN.sch` (xschem) | series device, inner shunt and output shunt on the kit's RF card (`rfmode=1`), output shunt sized for its throw, three 7 kOhm rhigh gate resistors, 20 kOhm bias resistor |
 | `sp4t_core` | `cells/sp4t_core.spice`, `layout/sp4t_core.tcl` | the four arms at `com`, with its 20 kOhm bias resistor, drawn in Magic and extracted |
 | `sp4t_lmatch` | `cells/sp4t_lmatch.spice` | series matching inductor, L = 0.4 nH with Q = 12 at 10 GHz (2.09 ohm in series), outside the core |
-| `sp4t_driver` | `cells/sp4t_driver.sch` (xschem) | twelve inverters, one per gate |
+| `sp4t_driver` | `cells/sp4t_driver.sch` (xschem) | eight level shifters from vss..vdd to vneg..vdd and twelve inverters from vdd to vneg, one per gate, all on sg13_hv with their NMOS in isolated p-wells |
+| `sp4t_bias_osc` | `cells/sp4t_bias_osc.sch` (xschem) | ring oscillator of 64 MHz or more, run only while `nbias` is high and a comparator finds the tap of an rhigh divider from vdd to vneg above vss |
+| `sp4t_bias_pump` | `cells/sp4t_bias_pump.sch` (xschem) | cross-coupled negative charge pump with 2 pF flying capacitors, an 11.4 pF reservoir and the hv switch that ties vneg to vss while `nbias` is low |
 | `sp4t_sequencer` | `rtl/sp4t_sequencer.sv` | synchronisers and break-before-make decode, synthesised to 45 SG13G2 cells (674 transistors) |
 | `sp4t_sequencer`, routed | `flow/config.mk`, `flow/sp4t_sequencer.sdc` | the same RTL through the stock OpenROAD flow, 67 cells after repair and clock tree in a 94.3 um square die, kept in `build/` |
 | `sp4t_arm` model | `model/sp4t_arm.va` (OpenVAF) | one arm as admittances that follow their gates, each gate an RC, parameters fitted at each corner by `scripts/model_fit.tcl` (`doc/model.rst`) |
@@ -176,6 +180,7 @@ pads whose grounds meet the chip ground without a shared path.
 | `sel0`, `sel1` | input | throw select, `sel` = 0 selects `rf1`, asynchronous to `clk` |
 | `en` | input | enable, asynchronous. Low turns every series device off and every shunt device on |
 | `clk` | input | sequencer clock, 250 MHz |
+| `nbias` | input | 1 selects the negative-bias mode. Asynchronous and static: it may change at any time, also while a throw is routed |
 | `vdd` | supply | 1.2 V, 1.08 to 1.32 V |
 | `vss` | ground | substrate and RF ground |
 
