@@ -37,6 +37,10 @@ vshu3 shu_b3 0 pwl(0 0 {settle_time} 0 {settle_time+16n} 0 {settle_time+16n+edge
 vshu4 shu_b4 0 pwl(0 0 {settle_time} 0 {settle_time+32n} 0 {settle_time+32n+edge} {vdd} {settle_time+52n} {vdd}
 + {settle_time+52n+edge} 0 {settle_time+64n} 0) r={settle_time}
 
+* At the cold corners the isolated wells' junctions carry almost no current, and 1 TOhm from
+* every node to ground keeps the solver's matrix regular. It leaks 1 pA per volt.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -11,7 +11,7 @@ xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
 
 * supply ramp with nbias high, nbias low from 2 us, high again from 2.5 us
 vdd vdd 0 pwl(0 0 0.5n {vdd})
-vnbias nbias 0 pwl(0 0 0.5n {vdd} 2u {vdd} 2.0002u 0 2.5u 0 2.5002u {vdd})
+vnbias nbias 0 pwl(0 0 0.5n {vdd} 2u {vdd} 2.005u 0 2.5u 0 2.505u {vdd})
 
 * controls of rf1 selected, following the supply
 vser1 ser_b1 0 0
@@ -23,15 +23,19 @@ vshu2 shu_b2 0 0
 vshu3 shu_b3 0 0
 vshu4 shu_b4 0 0
 
-* Power-up from rest: the operating point at zero supply leaves vneg floating at about -5.7 V
-* without this.
+* Power-up from rest, every node at 0 V. The operating point at zero supply leaves vneg
+* floating at about -5.7 V, and at the cold corners the first time point fails from it.
 .ic v(vneg)=0
+
+* At the cold corners the isolated wells' junctions carry almost no current, and 1 TOhm from
+* every node to ground keeps the solver's matrix regular. It leaks 1 pA per volt.
+.option rshunt=1e12
 
 .control
 set num_threads=1
 save v(vneg) v(phase) v(nbias) v(vdd)
-tran 100p 4.5u 0 1n
-meas tran vneg_start_v find v(vneg) at=0
+tran 100p 4.5u 0 1n uic
+meas tran vneg_start_v find v(vneg) at=10p
 meas tran vdd_v find v(vdd) at=10n
 let half = vdd_v / 2
 
