@@ -1,0 +1,46 @@
+waspfourthrow negative-bias switching bench: the switching sequence with nbias high, 2.5 GHz carrier
+.include ../cells/sp4t_lmatch.spice
+
+* whole circuit at transistor level
+.include ../build/benches/waspfourthrow_flat.inc
+
+* supplies, controls and stop time
+.include ../build/benches/nbias_switching.inc
+
+* control buffers and throw loads
+.include whole_circuit.inc
+
+* carrier and common port
+vsource vs 0 dc 0 sin(0 0.2 2.5e9)
+rsource vs rfc 50
+
+* Start from the pump's settled state. The operating point holds vneg at -vdd/2 and then
+* lets it go. The supply ramp takes about a quarter of a volt out of the reservoir, and the
+* loop restores it before the sequencer moves the first gate.
+.ic v(vneg)={-vdd/2}
+
+.csparam supply={vdd}
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xcore.xarm1.gate_ser) v(xcore.xarm2.gate_ser)
++ v(xcore.xarm3.gate_ser) v(xcore.xarm4.gate_ser) )
+save $probes v(vneg) v(en)
+
+* The step is held at 10 ps, 40 points a carrier period, because settle.tcl reads the
+* throws' amplitude period by period.
+tran 10p $&stop_time 0 10p
+wrdata nbias_switching.dat $probes
+
+* vneg from the enable edge on, against its window of -0.7 to -0.5 V
+let half = supply / 2
+meas tran vneg_start_v find v(vneg) at=1n
+meas tran enable_s when v(en)=$&half rise=1
+meas tran vneg_enable_v find v(vneg) at=$&enable_s
+meas tran vneg_max_v max v(vneg) from=$&enable_s
+meas tran vneg_min_v min v(vneg) from=$&enable_s
+.endc
+.end
