@@ -89,3 +89,18 @@ from about 10 dBm (``rf1`` held near -0.70 V). Lifting it needs the RF nodes bia
 substrate, or bodies that float as in the thesis, or both. A negative gate bias also does
 nothing for the on devices, whose loss and linearity are set by their gate overdrive at
 ``vdd``, and it needs a negative supply on chip, with its start-up and ripple to show.
+
+What the mode measured
+----------------------
+
+The negative-bias mode (``doc/negative_bias.rst``) has since been built with vneg at -vdd/2. On
+the schematic arms it gives an input P1dB of 15.1 dBm at tt, 15.5 dBm at ff_hot, 16.8 dBm at
+ff_cold and 14.3 dBm at ss_cold, and 14.3 dBm at tt on the extracted core (``signoff sim
+signoff/waspfourthrow.toml p1db_nbias_schematic`` and ``p1db_nbias`` on the tree of commit
+90aa629, ss_cold on that of 91dcdc5). At ss_hot it gives only 12.9 dBm. There the off
+channels carry nothing at 13 dBm, so the bias does its part, but the junctions carry 1.9 mA at
+each off series device and about 0.9 mA at each shunt of ``rf1``, and bias forced to -0.7 or
+-0.9 V moved the figure by 0.1 dB. That is the one-sided junction clamp predicted above, which
+the mode cannot lift. Above compression the devices' voltages bind first: the rated input of the
+mode, where the off series devices reach 1.5 V from drain to source, is 12.2 to 12.8 dBm.
+

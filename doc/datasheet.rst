@@ -309,6 +309,81 @@ settling measurement reads. The select and enable figures include the synchronis
 hold for an input edge just after a clock edge, the slowest phase. The P1dB of the schematic
 carries estimated wire loads. On the extracted core at tt it is 0.3 dB lower.
 
+Negative-bias mode
+------------------
+
+With ``nbias`` high, the chip makes a rail of -vdd/2 (vneg) with its own oscillator, charge
+pump and 11.4 pF reservoir, and the gate drivers pull the off gates down to it. The oscillator
+runs from its own ring, never from ``clk``, and only while vneg lies above its target. With
+``nbias`` low, vneg is tied to ``vss`` and every figure above holds. ``doc/negative_bias.rst``
+describes the blocks and gives every figure with its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, ``nbias`` high
+     - Worst corner
+     - Value
+     - Note
+   * - input P1dB at 5 GHz, schematic arms
+     - ss_hot
+     - 12.9 dBm
+     - 15.1 dBm at tt, 14.3 dBm at tt on the extracted core
+   * - rated input power at 5 GHz
+     - ss_hot
+     - 12.2 dBm
+     - 12.8 dBm at tt
+   * - vneg, settled
+     - ff_cold
+     - -0.746 V
+     - -0.668 V at tt
+   * - vneg within 10% of final after ``nbias`` rises
+     - tt
+     - 0.065 us
+     - not measured at ff_hot
+   * - supply current, clock stopped, tt
+     - ``en`` low
+     - 5.6 uA
+     - 3.3 uA with ``en`` high
+
+Absolute maximum ratings
+------------------------
+
+The rated input power is the highest available power at 5 GHz at which every arm device keeps
+its peak gate-source, gate-drain and drain-source voltages within the 1.5 V of the sg13_lv
+model card, and every hv device of the drivers and the generator within 3.0 V, taken from the
+simulated node voltages with the matching inductor's step-up at ``com``. The power that a user
+may apply is the lower of it and the P1dB. Figures from the ``stress`` bench at every corner,
+schematic arms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Rated input power
+     - Set by
+     - Junction forward current at the rating
+     - P1dB, worst corner
+     - Power that may be applied
+   * - ``nbias`` low
+     - 13.2 dBm (ss_cold) to 15.7 dBm (ff_hot)
+     - an off series device, drain-source
+     - 0.77 to 1.46 mA
+     - 9.2 dBm (ff_hot)
+     - 9.2 dBm
+   * - ``nbias`` high
+     - 12.2 dBm (ss_hot) to 12.8 dBm (tt)
+     - an off series device, drain-source (gate-drain at the ff corners)
+     - 1.17 to 1.58 mA
+     - 12.9 dBm (ss_hot)
+     - 12.2 dBm
+
+At these ratings the selected series device sees 2.4 to 2.6 V from gate to body, over the
+card's 1.6 V for that pair, in both modes: its gate sits at ``vdd`` over a body at ``vss`` and
+rides half of the swing. Its oxide sees gate to channel, which the rated pairs cover, but the
+card's figure is not met, and an estimate puts that crossing near 3 to 4 dBm in both modes.
+The supply must stay within the operating range, 1.08 to 1.32 V.
+
 Curves
 ------
 

@@ -275,3 +275,31 @@ Compression of the mode at ss_hot
   gave 13.0 and 13.1 dBm, so more bias does not help. Not fixed: the row stays pending.
   Run: ``p1db_nbias_schematic`` at every corner, and the device currents of a scratch copy
   of its ss_hot deck at 9 and 13 dBm.
+
+Skip loop below its target
+  Symptom: with the generator closed on the drivers, vneg settled 40 to 90 mV below -vdd/2
+  (-0.668 V at tt, -0.746 V at ff_cold) with a ripple of 28 to 39 mV, and after power-up at
+  ff_cold it sat at -0.94 V. Cause: each half period of the pump steps vneg by about 70 mV
+  near -0.6 V, and the comparator answers in 17 ns, so one to two more steps land after the
+  tap has crossed vss. Not fixed: ``nbias_vneg`` stays pending. Run: ``nbias_startup`` at tt
+  and ff_cold.
+
+Charge of a change of throw on vneg
+  Symptom: the first cut of the level-shifted driver pushed about 2 pC into vneg for each
+  change of throw (1 pC for the throw turned off and 1 pC for the one turned on), against the
+  plan's 0.4 pC for three gates, so one change each 16 ns asks about 130 uA of a pump that
+  gives 86 uA at ss_cold. Cause: the drains of the large hv output inverters, the shifters'
+  nodes and their crossing current, which the plan's budget left out. Not fixed: a reservoir
+  of 34 pF, and one of 22.7 pF with 4 pF flying capacitors, still left vneg outside its
+  window (``nbias_load`` stays pending). Run: scratch copies of ``nbias_load`` without the
+  core at tt and ss_cold.
+
+Stiff junctions of the isolated wells
+  Symptom: ``nbias_startup`` at ff_hot and ``nbias_load`` at tt stopped with "timestep too
+  small" on a junction of an isolated well (the kit's ``dinner`` and ``dinrevh`` diodes of
+  ``isolbox``), and whole-circuit decks with the extracted core stalled at femtosecond steps
+  when the oscillator stopped. Cause: the kit's well junctions carry breakdown and leakage
+  terms with emission coefficients of 30 to 100 and a breakdown knee of 0.1 V, which the
+  solver cannot follow through a fast edge. Fix, in part: the start-up bench starts from rest
+  with ``uic`` and edges of 5 ns on ``nbias``, which carried tt, ss_cold and ff_cold through.
+  The other cases stay pending. Run: ``nbias_startup``, ``nbias_load``.

@@ -85,9 +85,10 @@ other capacitor is carried as follows:
    * - control pins and ground among themselves
      - dropped, as they never reach the RF path
 
-A floating piece of wire (tied to ground by Magic through 1e15 ohm) is taken as ground, which
-overstates its coupling by a few percent of some tens of aF. Any element other than the kit's
-``sg13_lv_nmos`` and ``rhigh``, its capacitors and those ties stops the fit.
+The extraction that the fit reads has no floating node left, since the rhigh bodies are folded
+onto their resistors (``layout/README.md``). A floating piece of wire, tied to ground by Magic
+through 1e15 ohm, would be taken as ground. Any element other than the kit's ``sg13_lv_nmos``
+and ``rhigh``, its capacitors and such ties stops the fit.
 
 Four kinds of block simulation are run at the corner:
 

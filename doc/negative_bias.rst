@@ -1,0 +1,393 @@
+Negative-bias mode
+==================
+
+With ``nbias`` high, the gate drivers pull the gates of the off devices down to vneg, a rail at
+-vdd/2 (-0.54 to -0.66 V) that the chip makes for itself. An off device's channel opens once its
+drain swings about a threshold below its gate, and its gate floats on half of the swing behind
+its 7 kOhm resistor, so holding the gate 0.6 V lower lets the off devices take about 1.2 V more
+swing before they conduct. With ``nbias`` low, vneg is tied to vss and the switch is the
+specified one: every row of the specification is run with ``nbias`` low.
+
+.. code-block:: text
+
+    nbias --> sp4t_bias_osc --phase, phase_b--> sp4t_bias_pump --> vneg (reservoir on chip)
+                 ^ comparator: tap of an rhigh divider from vdd to vneg against vss
+    sequencer --> 8 controls --> sp4t_driver: level shifters, 12 hv inverters from vdd to vneg
+
+``nbias`` is asynchronous and static. It may change at any time, also while a throw is routed.
+
+What the mode buys is bounded by the devices, not by compression. A negative gate bias does
+nothing for the drain-source voltage of an off device, and the common node's swing puts 1.5 V,
+the maximum that the sg13_lv model card gives, across each off series device at 12.2 to
+12.8 dBm (13.5 dBm by the plan's estimate from the 50 ohm port, which leaves out the matching
+inductor's step-up). The mode therefore quotes a rated input power beside its P1dB (DR20 in the design
+review), and the power that a user may apply is the lower of the two.
+
+Blocks
+------
+
+``sp4t_bias_osc`` holds the loop. An rhigh divider of three equal units (about 610 kOhm each)
+runs from vdd to vneg through an hv PMOS switch that opens while ``nbias`` is low, and its tap
+sits one third of the way up from vneg, so the tap crosses vss when vneg = -vdd/2. A comparator
+with a PMOS input pair (1 um by 2 um, body on the tail, 1.6 uA of tail current at tt) compares
+the tap with vss, and a 50 fF MIM capacitor across the lower unit lets the tap follow a step of
+vneg at once, which brings the comparator's answer to 17 ns at tt. Its output gates a ring of
+long-channel inverters (L = 1.4 um) through a latch that opens only at the ring's rest state,
+so the ring starts and stops between whole pulses and rests with ``phase`` low. No NMOS of the
+oscillator touches vneg.
+
+``sp4t_bias_pump`` is a cross-coupled negative pump. Its own lv buffers drive two 2.0 pF MIM
+flying capacitors from ``phase`` and ``phase_b``. Each bottom plate has an lv PMOS clamp to vss
+(10 um, n-well at vss) and an lv NMOS transfer device to vneg (10 um) in an isolated p-well
+of its own, which two 1 um NMOS switch to the lower of the plate and vneg. An 87 um square MIM
+reservoir gives 11.4 pF at typical. The tie switch is a 20 um hv NMOS from vneg to vss in a
+p-well at vneg, about 224 ohm at tt, driven by an hv level shifter from ``nbias``.
+
+``sp4t_driver`` keeps the specified input stage for each of its eight controls and adds two lv
+stages and an hv level shifter from vss..vdd to vneg..vdd. Each side of the shifter has an hv
+PMOS pull-up over an input-driven hv NMOS above a cross-coupled hv NMOS, so the input device,
+with its gate at vss and its source at vneg, is all but off and the pull-up never fights a
+latch that is fully on. The twelve output inverters are a 60 um hv PMOS and a 22 um hv NMOS
+each, which give 394 ohm at ss_cold and 413 ohm at ss_hot with ``nbias`` low (the row asks for
+500 ohm). The NMOS of each arm's drivers share one isolated p-well at vneg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+     - Limit
+   * - oscillator, free-running (MHz)
+     - 92.9
+     - 90.5
+     - 63.8
+     - 93.1
+     - 134.6
+     - at least 40
+   * - comparator trip, vneg ramped (V)
+     - -0.611
+     - -0.552
+     - -0.552
+     - -0.668
+     - -0.669
+     - -vdd/2
+   * - pump into -0.5 V at 40 MHz (uA)
+     - 106.4
+     - 85.9
+     - 91.4
+     - 115.0
+     - 114.8
+     - at least 40
+   * - pump, open-circuit vneg (V)
+     - -1.081
+     - -1.005
+     - -0.993
+     - -1.149
+     - -1.165
+     -
+   * - driver output resistance, ``nbias`` low (ohm)
+     - 239
+     - 394
+     - 413
+     - 185
+     - 153
+     - at most 500
+   * - driver delay, worst output and edge (ns)
+     - 0.80
+     - 1.48
+     - 1.48
+     - 0.57
+     - 0.46
+     -
+
+These are the cell benches ``bias_osc``, ``bias_pump`` and ``driver_resistance``, each run as
+``signoff sim signoff/waspfourthrow.toml BENCH --corner CORNER`` on its block's first commit
+(352a65e, 55c21b8 and 8120798), on the schematics. The trip point is read on a slow ramp of
+vneg and lies 10 to 13 mV below the DC trip, by the comparator's delay.
+
+Substrate rule
+--------------
+
+vneg never reaches an n+ diffusion in the p-substrate. Such a junction would be forward-biased
+by 0.6 V, would clamp vneg near -0.5 V at 85 C, and would inject electrons into the substrate
+beside the RF devices. Every NMOS whose drain or source can go below vss therefore sits in the
+kit's isolated p-well (``isolbox``: a p-well over a deep n-well tied to vdd, itself in the
+substrate at vss): the pump's two transfer devices, each in a well of its own switched to the
+lower of its two terminals, the pump's tie switch and its level shifter in a well at vneg, and
+each arm's NMOS of the driver in a well at vneg. The oscillator puts only its divider resistor
+and a MIM capacitor on vneg, so it needs no isolated well. The PMOS of the pump sit in n-wells at
+vss, so their p+ regions can follow the flying capacitors below vss without a forward junction.
+
+Device limits
+-------------
+
+The limits come from the kit's model cards (``libs.tech/ngspice/models``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Limit
+     - Source
+   * - sg13_lv, drain-source
+     - 1.5 V
+     - the header of ``sg13g2_moslv_parm.lib`` (maximum drain-source voltage)
+   * - sg13_lv, every terminal pair
+     - 1.6 V
+     - its overvoltage block (``SWSOA``): VGS, VGD, VGB, VDS, VDB and VSB
+   * - sg13_hv, gate-source, gate-drain and drain-source
+     - 3.0 V
+     - the overvoltage block of ``sg13g2_moshv_parm.lib``
+   * - sg13_hv, drain-body and source-body
+     - 3.0 V, taken over the card's 1.6 V
+     - the same card rates its device for 3.3 V from drain to source with the body at the
+       source, which puts 3.3 V from drain to body, so we read its 1.6 V drain-body figure as
+       a leftover of the lv card and hold the hv devices to 3.0 V for every pair
+
+An hv NMOS in a p-well at vneg with its drain at vdd sees vdd - vneg, 1.98 V at ff_cold, from
+drain to body, and the drivers' devices see up to 2.3 V while they switch. That is within 3.0 V
+and over the card's 1.6 V, for the reason above.
+
+Compression and rated power
+---------------------------
+
+``p1db_nbias_schematic`` is ``p1db_schematic`` with ``nbias`` high and the pump started from its
+settled level (``.ic`` on vneg at -vdd/2, held by the operating point), and ``p1db_nbias`` the
+same on the extracted core. The ``stress`` bench sweeps the available power from 9 to 17 dBm in
+both modes, takes the peak of every terminal pair of the 12 arm devices and the 78 hv devices
+from the node voltages, and interpolates the rating per pair between the last level within the
+limits and the first past them. At the rating it reruns the level with ``.param SWSOA=1`` and
+sorts the card's own 'has exceeded' lines: those of the operating-point search and those past
+what the waves show are the solver's trial points, and each kind that remains is explained in
+the bench's output (the hv devices' drain-body at vdd - vneg, and the selected series device's
+gate-body).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, ``nbias`` high
+     - Rated, ``nbias`` high
+     - Rated, ``nbias`` low
+     - Set by, ``nbias`` high
+     - Junction current at the rating, high and low
+   * - tt
+     - 15.1 dBm (14.3 extracted)
+     - 12.8 dBm
+     - 14.5 dBm
+     - ``xarm2.xmser`` drain-source
+     - 1.52 and 1.10 mA
+   * - ss_cold
+     - 14.3 dBm
+     - 12.3 dBm
+     - 13.2 dBm
+     - ``xarm2.xmser`` drain-source
+     - 1.17 and 0.83 mA
+   * - ss_hot
+     - 12.9 dBm
+     - 12.2 dBm
+     - 13.6 dBm
+     - ``xarm2.xmser`` drain-source
+     - 1.58 and 1.38 mA
+   * - ff_hot
+     - 15.5 dBm
+     - 12.3 dBm
+     - 15.7 dBm
+     - ``xarm2.xmser`` gate-drain
+     - 1.52 and 1.46 mA
+   * - ff_cold
+     - 16.8 dBm
+     - 12.6 dBm
+     - 15.0 dBm
+     - ``xarm2.xmser`` gate-drain
+     - 1.24 and 0.77 mA
+
+The P1dB column is ``signoff sim signoff/waspfourthrow.toml p1db_nbias_schematic`` on the tree
+of commit 90aa629 (ss_cold on that of 91dcdc5, after its operating point was mended), and the
+rating columns are ``stress`` at the five corners on commit bf54782. In the specified mode the
+rating lies above the P1dB at every corner, so compression binds there (9.2 dBm at ff_hot). In
+the mode the rating binds, and it misses the 13 dBm that the plan asked for at every corner. The
+plan estimated 13.5 dBm from the 50 ohm port, but the matching inductor steps ``com`` up to
+1.75 V peak at 14 dBm. At the ff corners the off series device's gate-drain binds first, since
+its gate sits 0.66 V lower. The power that may be applied still rises from 9.2 dBm to 12.2 dBm.
+Two series devices in a stack would raise the rating, at a cost in loss and isolation that the
+plan does not take.
+
+The P1dB misses 14 dBm at ss_hot, where the junctions to the substrate, not the channels, carry
+the diverted current at 85 C. Bias forced to -0.7 and -0.9 V in place of the generator (a trial,
+not a design) gave 13.0 and 13.1 dBm, so more bias does not help.
+
+The hv devices keep at least 1.0 V of margin to 3.0 V at the ratings, with the least at the
+driver's series pull-down of throw 1 (2.0 V drain-source at the ff corners). The selected series
+device's gate-body voltage reaches 2.4 to 2.6 V at the ratings of both modes, over the lv
+card's 1.6 V for that pair. Its gate sits at vdd through its rhigh resistor and rides the swing
+on an inverted channel, so its oxide sees gate to channel, which the rated pairs cover. The
+card's figure is still not met, and an estimate (not a run) puts the crossing near 3 to 4 dBm in
+both modes, so this stays open.
+
+Start-up, regulation and load
+-----------------------------
+
+``nbias_startup`` ramps the supply in 0.5 ns with ``nbias`` high, drops ``nbias`` at 2 us and
+raises it again at 2.5 us, with the drivers and the generator (rf1 selected) and no core. It
+starts from rest with every node at 0 V, because the operating point at zero supply leaves vneg
+floating at about -5.7 V. ``nbias_idle`` is the ``idle`` bench with ``nbias`` high from power-up
+and the pump started at -vdd/2, with windows of 1.5 us that hold several bursts of the loop.
+``nbias_load`` changes the throw each 16 ns for 2 us at the drivers' inputs, in the sequencer's
+order, from the settled pump. Figures from ``signoff sim signoff/waspfourthrow.toml BENCH
+--corner CORNER``, with the decks of commit dbfc03d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - vneg within 10% of final after ``nbias`` rises (us)
+     - 0.065
+     - 0.091
+     - 0.059
+     - 0.046
+     - at most 5
+   * - vneg within 10% of final after power-up (us)
+     - 0.054
+     - 0.076
+     - 0.094
+     - 0.175
+     - at most 5
+   * - vneg settled after ``nbias`` rises (V)
+     - -0.668
+     - -0.599
+     - -0.582
+     - -0.746
+     - -0.7 to -0.5
+   * - vneg settled after power-up (V)
+     - -0.609
+     - -0.546
+     - -0.621
+     - -0.943
+     -
+   * - ripple of the loop at rest (mV)
+     - 28.0
+     - 106.4
+     - 21.1
+     - 38.5
+     -
+   * - oscillator's first edge after ``nbias`` rises (ns)
+     - 26.5
+     - 41.2
+     - 34.1
+     - 20.1
+     -
+   * - vneg under one change each 16 ns, highest and lowest (V)
+     - not measured
+     - -0.409 and -0.663
+     - not run
+     - not run
+     - at most -0.5, at least -0.7
+
+At ff_hot the start-up run stops with "timestep too small" on a junction of an isolated well
+when ``nbias`` rises again, and so does ``nbias_load`` at tt, so those figures are missing.
+With the clock stopped at tt the mode draws 3.3 uA with ``en`` high and 5.6 uA with it low,
+against 20 uA: the divider's 1 uA, the comparator's bias and the pump's bursts for leakage.
+
+The loop does not hold its window. Each half period of the pump steps vneg by about 70 mV near
+-0.6 V, and the comparator answers in 17 ns, so one or two steps land after the tap has crossed
+vss and vneg settles 40 to 90 mV below -vdd/2. Each change of throw pushes about 2 pC into vneg
+through the hv drivers, five times the plan's 0.4 pC, which lifts vneg by about 0.12 V, and the
+oscillator waits about 25 ns before it answers. Without the core in the load, a reservoir of
+34 pF gave -0.529 to -0.705 V at tt and -0.478 to -0.760 V at ss_cold, and 22.7 pF with 4 pF
+flying capacitors -0.510 to -0.739 V at tt (scratch copies of ``nbias_load``), so a larger
+reservoir alone does not close the window. A smaller pump step with a faster comparator, and
+drivers that take less charge per change, are the next steps.
+
+Settling and mode changes
+-------------------------
+
+``nbias_switching`` is the ``switching`` bench with ``nbias`` high from the start and the pump
+started from its settled level, and ``nbias_modes`` runs a 1 GHz carrier through power-up with
+``nbias`` high, ``nbias`` falling and rising under the route to ``rf1``, a change of throw 8 ns
+after it rises (before the pump has begun) and another 64 ns after (while vneg ramps). The deck
+then inverts ``nbias`` and runs again, which covers power-up with ``nbias`` low. Figures from
+``signoff sim signoff/waspfourthrow.toml BENCH --corner CORNER`` on commit f8acbc2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Select and enable settling
+     - Wrong routes
+     - Break-before-make
+     - vneg during the sequence
+     - Run time
+   * - tt
+     - 17.6 and 17.6 ns
+     - 0, and 0 and 0 in ``nbias_modes``
+     - 3.89 to 4.14 ns over the corners
+     - -0.644 to -0.314 V
+     - 3 min 44 s, and 9 min 8 s
+   * - ss_cold
+     - 18.8 and 18.8 ns
+     - 0, and 0 and 0 in ``nbias_modes``
+     -
+     - -0.552 to -0.291 V
+     - 15 min 33 s, and 11 min 31 s
+   * - ss_hot
+     - 18.4 and 18.4 ns
+     - 0
+     -
+     - -0.571 to -0.252 V
+     - 3 min 48 s
+   * - ff_hot
+     - 17.2 and 17.2 ns
+     - 0
+     -
+     - -0.799 to -0.295 V
+     - 22 min 57 s
+   * - ff_cold
+     - 17.2 and 17.2 ns
+     - 0
+     -
+     - -0.855 to -0.344 V
+     - 9 min 46 s
+
+The settling holds with the hv drivers, within 1 ns of the specified mode's 18.0 ns at ss_cold,
+and no series device that should be off turns on through any change of mode: the off series
+gates stay below 0.13 V once the route is set. vneg, though, leaves its window after every
+change of throw and overshoots at the ff corners (see above). In ``nbias_modes`` vneg rises to
++0.14 to +0.23 V for about 2 ns at power-up in both modes, before the tie switch or the pump
+takes hold.
+
+Spurs
+-----
+
+``nbias_spurs`` takes the ripple of vneg from the generator with the drivers as its load (the
+core, which adds about 0.7 pF to the 11.4 pF reservoir through the drivers, is left out of this
+circuit) over 1.31 us sampled each 40 ps, and the AC transfer from vneg to every RF port from a
+second copy of the core and drivers with a unit AC source on their rail at -vdd/2. The script
+takes a Hann-windowed spectrum of the ripple, multiplies each line by the interpolated transfer
+and prints the largest tone into 50 ohm up to 12 GHz. The transfer peaks near 1.4 GHz at
+5.1e-3 to ``rfc`` and ``rf1``, through the off shunts' gate capacitance, and is about 2e-4 to
+the other throws. At tt the first run read -121.8 dBm, but its record held no burst of the
+pump, only the slow decay between bursts, and the skip loop at rest bursts once every few
+microseconds. The script now fails a record without a pump edge, and the row stays pending.
+
+Planted fault
+-------------
+
+``tests/faults/pump_tie_shifter_inputs_swapped.patch`` swaps the two inputs of the level shifter
+that drives the tie switch, a slip between the neighbouring labels ``nbias`` and ``nbias_b``. The
+switch then ties vneg to vss while the pump runs, and the ``bias_pump`` bench (about 11 s a
+corner) reads -1377 to -3725 uA in place of 86 to 115 uA, so ``pump_current`` fails at every
+corner (a run on a patched copy of commit dbfc03d). A transfer device's p-well tied to vss, the
+slip the plan names, was tried first: it only lifts the open-circuit vneg from -1.08 to -0.82 V
+at tt and leaves the current into -0.5 V at 85 to 115 uA, so no short bench of the mode would
+see it.
+

@@ -81,8 +81,36 @@ transistors.
 
 Each planted fault is caught in the same run: a driver output shunt wired to a series control
 (`insertion_loss_10ghz`), a series pull-down of the driver netlisted as a pMOS (the model row, at
-every corner), a series control decoded from one `sel` sample (`logic_bench`) and an output
-shunt's drain left without its via stack (LVS of the core). `signoff/pending` is empty.
+every corner), a series control decoded from one `sel` sample (`logic_bench`), an output
+shunt's drain left without its via stack (LVS of the core), and the tie switch's level shifter
+in the pump with its two inputs swapped (`pump_current`).
+
+### Negative-bias mode
+
+The mode's rows are the project's own, in `signoff/waspfourthrow.toml`. Every figure is the worst
+over the corners that the row names, on the schematic arms unless the extracted core is named,
+with the driver and the generator as schematics. The runs are named in `doc/negative_bias.rst`.
+Rows not met stand in `signoff/pending` with their figures and attempts.
+
+| figure | limit | result | met |
+|---|---|---|---|
+| bias oscillator, free-running | at least 40 MHz | 63.8 MHz, ss_hot | yes |
+| pump into -0.5 V at 40 MHz | at least 40 uA | 85.9 uA, ss_cold | yes |
+| driver output resistance, `nbias` low | at most 500 ohm | 413 ohm, ss_hot | yes |
+| input P1dB at 5 GHz, schematic arms | at least 14 dBm | 12.9 dBm, ss_hot | no |
+| input P1dB at 5 GHz, extracted core, tt | at least 14 dBm | 14.3 dBm | yes |
+| rated input power at 5 GHz | at least 13 dBm | 12.2 dBm, ss_hot | no |
+| rated input power with `nbias` low | (printed) | 13.2 dBm, ss_cold | |
+| vneg within 10% after `nbias` rises, after power-up | at most 5 us | 0.091 us and 0.175 us; ff_hot not measured | no |
+| vneg settled | -0.7 to -0.5 V | -0.746 V, ff_cold | no |
+| supply current, clock stopped, tt | at most 20 uA | 5.6 uA | yes |
+| select and enable settling | at most 25 ns | 18.8 ns, ss_cold | yes |
+| wrong routes in `nbias_switching` and `nbias_modes` | 0 | 0 | yes |
+| vneg under one change each 16 ns | -0.7 to -0.5 V | -0.409 V at ss_cold; tt not measured | no |
+| pump's tones at the RF ports | at most -80 dBm | no record with a burst yet | no |
+
+The power that may be applied, the lower of P1dB and rated power, rises from 9.2 dBm (ff_hot,
+where compression binds) to 12.2 dBm (ss_hot, where the devices bind).
 
 The datasheet is `doc/datasheet.rst`. What changed from the thesis's triple-well devices, and
 what it costs in P1dB, is in `doc/bulk_bodies.rst`.
