@@ -242,26 +242,39 @@ from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed i
 
 ## Bench run times
 
-Wall time of one run of each bench in the CI run of commit 053546b, with up to eight runs in
-parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took 9.6 minutes
-and 50 CPU-minutes, so a machine with two cores should finish it in about 30 minutes (an
-estimate, not run).
+Wall time of one run of each bench in the CI run of a clean clone of commit b3745cb, with up to
+eight runs in parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took
+42.7 minutes and 243.6 CPU-minutes, over the 30 minutes aimed at on eight cores, and a machine
+with two cores would need over 120 minutes (an estimate from the CPU time, not run). That
+stands open in `signoff/pending`. The level-shifted driver and the generator, which every deck
+now carries, made the specified benches 1.3 to 5 times slower than in the run of commit
+053546b (p1db_schematic 64 to 71 s then).
 
 | bench | one run | runs in CI |
 |---|---|---|
-| sparam | 1 s | 5 corners, and 5 more for the planted driver fault |
-| core_sparam | 1 s | 5 corners |
-| p1db_schematic | 64 to 71 s | 5 corners |
-| p1db | 70 s | tt |
-| iip3 | 10 to 12 s | 5 corners |
-| switching | 179 to 198 s | 5 corners and 5 mismatch samples |
-| function | 408 s | tt |
-| idle | 26 s | tt |
-| model | 4 to 7 s | 5 corners, and 5 more for the planted model fault |
+| sparam | 3 to 4 s | 5 corners, and 5 more for each planted driver fault |
+| core_sparam | about 1 s | 5 corners |
+| p1db_schematic | 202 to 242 s | 5 corners |
+| p1db | 214 s | tt |
+| iip3 | 33 to 39 s | 5 corners |
+| switching | 211 to 245 s | 5 corners and 5 mismatch samples |
+| function, routed sequencer | 608 s | tt |
+| idle | 30 s | tt |
+| model | 28 to 37 s | 5 corners |
 | logic | 2 s | once, and once more for the planted logic fault |
-| flow | 61 s | once |
+| flow | 49 s in make, read by the bench in under 2 s | once |
 | DRC, LVS and extraction of the core | 7 s, 2 s and 2 s | once, and LVS again for the planted layout fault |
-| tcltest suite | 65 s | once |
+| bias_osc, bias_pump, driver_resistance | 14 to 19 s, 9 to 10 s, 11 to 12 s | 5 corners each, bias_pump 5 more for the planted pump fault |
+| p1db_nbias_schematic | 255 to 292 s | 5 corners |
+| p1db_nbias | 262 s | tt |
+| stress | 260 to 337 s | 5 corners |
+| nbias_startup | 11 to 13 s | 5 corners |
+| nbias_idle | 87 s | tt |
+| nbias_load | 17 to 74 s | 5 corners |
+| nbias_switching | 236 to 1378 s (ff_hot) | 5 corners |
+| nbias_modes | 686 and 736 s | tt and ss_cold |
+| nbias_spurs | 187 to 503 s | 5 corners |
+| tcltest suite, with a fresh model fit at tt | not timed separately in this run | once |
 
 `switching` runs at a 2.5 GHz carrier with a 10 ps step, where it ran at 10 GHz with a 2.5 ps
 step before. At ss_cold and tt its settling came out within one carrier period (0.4 ns) of the
