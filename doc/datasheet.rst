@@ -17,7 +17,7 @@ Features:
 * at least 42.6 dB isolation at 10 GHz and 47.1 dB at 6 GHz (extracted core, no substrate
   coupling)
 * input P1dB of 9.2 dBm or more at 5 GHz, IIP3 of 18.7 dBm or more
-* select and enable to settled path in 18 ns or less, break-before-make by construction
+* select and enable to settled path in 19.2 ns or less, break-before-make by construction
 * asynchronous ``sel`` and ``en``, each through a two-stage synchroniser
 * core of 145 by 88 um
 
@@ -174,7 +174,7 @@ torn by skew between the two ``sel`` bits lasts one sample and never turns a ser
     shunts b   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________   off at E3
     ser_b      _______________________/‾‾‾‾‾‾‾‾‾   on at E4
     shunts a   _______________________/‾‾‾‾‾‾‾‾‾   on at E4
-    rf b       ~~~~~~~~~~~~~~~~~~~~~~~~~~/~~~~~~~   within 0.5 dB of final by 18 ns
+    rf b       ~~~~~~~~~~~~~~~~~~~~~~~~~~/~~~~~~~   within 0.5 dB of final by 19.2 ns
 
 Enabling runs the same two phases from the all-off state: the shunts of the selected throw
 turn off on the third edge after ``en`` rises and its series device on the fourth. ``en`` low
@@ -206,8 +206,9 @@ The source column says what was simulated: *extracted* is the drawn core after M
 capacitance extraction, with the matching inductor, drivers and sequencer as schematics;
 *schematic* is the arm schematics with estimated wire loads; *model* is the Verilog-A model.
 Figures marked CI are from the ``signoff run`` of both configurations that ``.ci/run`` made on a
-clean clone of commit 4da7ef5. Extraction carries capacitance but no substrate coupling, so
-every isolation figure flatters the silicon.
+clean clone of commit b3745cb, with the level-shifted drivers and the generator at ``nbias``
+low. Extraction carries capacitance but no substrate coupling, so every isolation figure
+flatters the silicon.
 
 .. list-table::
    :header-rows: 1
@@ -267,22 +268,22 @@ every isolation figure flatters the silicon.
      - dBm
      - extracted, CI ``iip3``
    * - select edge to selected path within 0.5 dB of final
-     - 16.4 (ff_hot)
-     - 16.8
-     - 18.0 (ss_cold)
+     - 17.2 (ff_hot)
+     - 17.6
+     - 19.2 (ss_cold)
      - ns
      - extracted, CI ``switching``
    * - ``en`` rising to selected path within 0.5 dB of final
-     - 16.4 (ff_hot)
-     - 16.8
-     - 17.6 (ss_hot)
+     - 17.2 (ff_hot)
+     - 17.6
+     - 19.2 (ss_cold)
      - ns
      - extracted, CI ``switching``
    * - break-before-make, old series gate below 0.4 V to new one above it, 5 mismatch samples
        at tt
-     - 3.39
+     - 3.69
      -
-     - 3.66
+     - 3.86
      - ns
      - extracted, CI ``switching``
    * - wrong routes and overlapping series devices
@@ -293,13 +294,13 @@ every isolation figure flatters the silicon.
      - extracted, CI ``switching`` at every corner and ``function`` at tt
    * - supply current, clock stopped, ``en`` high, tt
      -
-     - 0.039
+     - 0.81
      -
      - uA
      - extracted, CI ``idle``
    * - supply current, clock stopped, ``en`` low, tt
      -
-     - 0.044
+     - 0.45
      -
      - uA
      - extracted, CI ``idle``
@@ -540,9 +541,13 @@ Model
 series device, both shunts and the junctions as admittances that follow their gates, and each
 gate as an RC. The ``model`` bench fits its parameters to block simulations of the extracted
 core at each corner and compares the model's loss at 10 GHz with the extracted core's in the
-same run. The worst difference over the four selections and five corners is 0.0002 dB
-(ss_hot) against the 0.3 dB of the specification, in the CI run. From 0.1 to 20 GHz the
-model's loss stays within 0.17 dB of the extracted core's at every corner and at the five
-crossings (``make model-record`` on commit 972fc8a). The fitted gate time constants at tt are
-0.53 ns (series) and 0.59 ns (the slower shunt). ``doc/model.rst`` gives the equations, the
+same run. Every element of the model is non-negative, so it is passive by construction, and
+the largest singular value of its S-matrix from 0.1 to 20 GHz is at most 0.990. In the CI run
+the worst difference in loss over the four selections and five corners is 0.0002 dB at 10 GHz
+(against the 0.3 dB of the specification) and 0.025 dB at 2 and 6 GHz, and in isolation
+0.16 dB. The model settles up to 0.7 ns later than the transistors (ss_cold), over the
+project's own 0.5 ns. From 0.1 to 20 GHz the model's loss stayed within 0.18 dB of the
+extracted core's at every corner and at the five crossings (``make model-record``, with the
+drivers that came before the mode). The fitted gate time constants at tt are 0.58 ns (series)
+and 0.66 ns (the slower shunt). ``doc/model.rst`` gives the equations, the
 parameters at every corner and the record from 0.1 to 20 GHz.

@@ -238,8 +238,10 @@ what was done about each.
        compared with the transistors.
      - The ``model`` bench prints model against extracted loss at 2 and 6 GHz, isolation at 2,
        6 and 10 GHz, and the settling of a change of throw on both cores. Over the corners the
-       loss agrees within 0.025 dB, the isolation within 0.15 dB and the settling within 50 ps
-       (``doc/model.rst``).
+       loss agrees within 0.025 dB and the isolation within 0.16 dB. The settling agreed within
+       50 ps with the drivers of twelve lv inverters, and with the level-shifted drivers the
+       model settles 0.05 to 0.7 ns later, over the 0.5 ns of its row at ss_cold, which stays
+       open (``doc/model.rst``).
      - ``model`` at every corner, rows ``model_loss_2ghz``, ``model_loss_6ghz``,
        ``model_isolation_2ghz``, ``model_isolation_6ghz``, ``model_isolation_10ghz`` and
        ``model_settling``

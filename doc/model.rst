@@ -471,7 +471,12 @@ throw 1 at 10 GHz, and the errors are the worst of the four selections.
      - 0.9802
 
 At every corner the largest singular value lies at 0.1 GHz, where the selected path has least
-loss. The settling times resolve to 50 ps, the step between the carrier periods that the
+loss. These runs had the drivers of twelve lv inverters. With the level-shifted drivers of the
+negative-bias mode, the CI run of commit b3745cb gave the same loss and isolation within 0.01 dB
+and a largest singular value of 0.975 to 0.990, but the model settled 0.05 to 0.7 ns later than
+the transistors (2.95 against 3.65 ns at ss_cold, 1.85 against 1.9 ns at tt). Its gate time
+constant is fitted to the 10% to 90% slope of an edge that now starts after the shifters' delay
+and rises more slowly at first, so the row ``model_settling`` stays open. The settling times resolve to 50 ps, the step between the carrier periods that the
 measure starts. Before the model was made passive, its loss at 10 GHz agreed with the
 extraction to 0.0002 dB at every corner (commit 6dfd239), and its isolation and settling were
 not compared. A first passive fit that dropped the series device's negative branch, with no body

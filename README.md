@@ -24,11 +24,13 @@ Wideband RF Switches in SiGe BiCMOS Technology for Radar Applications", section 
 
 Each figure is the worst over the five corners of the lock unless a corner is named. The
 extracted column is from the `signoff run` of both configurations that `.ci/run` made on a
-clean clone of commit 4da7ef5, with `sp4t_core` drawn and extracted in every deck that
-instantiates it. The schematic column is from `signoff sim signoff/waspfourthrow.toml sparam
-p1db iip3 switching idle --schematic` on commit 7ece17a, whose arms carry no estimated wire
-loads since the core is drawn, so it flatters loss and return loss. The driver, the sequencer
-and the matching inductor stay schematics in both columns.
+clean clone of commit b3745cb, with `sp4t_core` drawn and extracted in every deck that
+instantiates it, the level-shifted driver and the negative-bias generator with `nbias` low.
+The schematic column is from `signoff sim signoff/waspfourthrow.toml sparam p1db iip3
+switching idle --schematic` on commit 7ece17a, with the driver of twelve lv inverters that came
+before the mode, and whose arms carry no estimated wire loads since the core is drawn, so it
+flatters loss and return loss. The driver, the sequencer and the matching inductor stay
+schematics in both columns.
 
 Extraction carries capacitance but no substrate coupling, so every isolation figure from it
 flatters the silicon. Every isolation figure also assumes that the ports' ground and the chip
@@ -37,24 +39,26 @@ ground are one node (see Ground below).
 | figure | limit | schematic | extracted |
 |---|---|---|---|
 | insertion loss at 10 GHz | at most 3.5 dB | 1.92 dB, ss_hot | 2.27 dB, ss_hot |
-| isolation at 10 GHz (no substrate coupling) | at least 35 dB | 45.2 dB, ss_hot | 42.7 dB, ss_hot |
+| isolation at 10 GHz (no substrate coupling) | at least 35 dB | 45.2 dB, ss_hot | 42.65 dB, ss_hot |
 | return loss, 2 to 10 GHz | at least 10 dB | 19.6 dB, ss_hot | 13.6 dB, tt |
 | isolation at 6 GHz, stretch (no substrate coupling) | at least 45 dB | 50.3 dB, ss_hot | 47.1 dB, ss_hot |
 | core alone, isolation at 10 GHz (no substrate coupling) | at least 35 dB | 45.2 dB, ss_hot | 42.8 dB, ss_hot |
-| input P1dB at 5 GHz, `p1db_schematic` | at least 0 dBm | 9.2 dBm, ff_hot | (stays a schematic) |
-| input P1dB at 5 GHz, `p1db` | at least 0 dBm, tt | 11.1 dBm | 10.8 dBm |
-| IIP3 at 5 GHz, stretch | at least 13 dBm | 19.0 dBm, ff_hot | 18.7 dBm, ff_hot |
-| select edge to within 0.5 dB | at most 25 ns | 18.0 ns, ss_cold | 18.0 ns, ss_cold |
-| enable rising to within 0.5 dB | at most 25 ns | 18.0 ns, ss_cold | 17.6 ns, ss_hot |
-| wrong routes, full sequence (`function`) | 0, tt | not run | 0 |
+| input P1dB at 5 GHz, `p1db_schematic` | at least 0 dBm | 9.22 dBm, ff_hot | (stays a schematic) |
+| input P1dB at 5 GHz, `p1db` | at least 0 dBm, tt | 11.1 dBm | 10.76 dBm |
+| IIP3 at 5 GHz, stretch | at least 13 dBm | 19.0 dBm, ff_hot | 18.65 dBm, ff_hot |
+| select edge to within 0.5 dB | at most 25 ns | 18.0 ns, ss_cold | 19.2 ns, ss_cold |
+| enable rising to within 0.5 dB | at most 25 ns | 18.0 ns, ss_cold | 19.2 ns, ss_cold |
+| wrong routes, full sequence (`function`, routed sequencer) | 0, tt | not run | 0 |
 | wrong routes, short sequence (`switching`) | 0 | 0 | 0 |
-| break-before-make, 5 mismatch samples at tt | at least 0 ns | 3.34 ns | 3.39 ns |
-| static supply current, enable high, tt | at most 20 uA | 0.039 uA | 0.039 uA |
-| static supply current, enable low, tt | at most 20 uA | 0.044 uA | 0.044 uA |
+| break-before-make, 5 mismatch samples at tt | at least 0 ns | 3.34 ns | 3.69 ns |
+| static supply current, enable high, tt | at most 20 uA | 0.039 uA | 0.81 uA |
+| static supply current, enable low, tt | at most 20 uA | 0.044 uA | 0.45 uA |
 
 The core alone is `core_sparam` in `signoff/sp4t_core.toml`, without the matching inductor; its
 schematic figure is from `signoff sim signoff/sp4t_core.toml core_sparam --schematic`. The
-P1dB of `p1db_schematic` is from the CI run and carries estimated wire loads of its own. The
+P1dB of `p1db_schematic` is from the CI run and carries estimated wire loads of its own. With
+the level-shifted driver the settling grew by 1.2 ns at ss_cold, the shifters' delay, and the
+static current by 0.4 to 0.8 uA, which has not been traced to a block yet. The
 settling figures move in steps of 0.4 ns, one period of the 2.5 GHz carrier of `switching`.
 signoff labels the rows of `signoff/waspfourthrow.toml` "met on the schematic" in its table
 although the core that it simulates there is the extraction (its `netlists/sp4t_core.spice`),
@@ -64,7 +68,11 @@ The model, the logic and the flow have rows of their own, from the same CI run:
 
 | figure | limit | result | source |
 |---|---|---|---|
-| model's loss at 10 GHz less the extracted core's, worst selection | at most 0.3 dB | 0.0002 dB, ss_hot | Verilog-A model against the extracted core, every corner |
+| model's loss at 10 GHz less the extracted core's, worst selection | at most 0.3 dB | 0.0002 dB, ff_cold | Verilog-A model against the extracted core, every corner |
+| largest singular value of the model's S-matrix, 0.1 to 20 GHz | at most 1 | 0.990, ss_cold | model core alone, every corner |
+| model's loss at 2 and 6 GHz less the extracted core's | at most 0.3 dB | 0.014 and 0.025 dB | every corner |
+| model's isolation at 2, 6 and 10 GHz less the extracted core's | at most 1 dB | 0.11, 0.16 and 0.03 dB | every corner |
+| model's settling less the transistors' | at most 0.5 ns | 0.7 ns, ss_cold (pending) | every corner |
 | failed checks of the sequencer's bench around the switch model | 0 | 0 | Icarus, `logic` |
 | unknown outputs in the reset test | 0 | 0 | Icarus, `logic` |
 | detailed-route DRC and antenna violations of the sequencer | 0 | 0 | OpenROAD flow, `flow` |
@@ -76,8 +84,8 @@ extracted devices at that frequency, so there it is the extraction rearranged. H
 away from 10 GHz is recorded in `doc/model.rst` (`make model-record`). The logic bench runs the
 sequencer's RTL around a behavioural model of the switch whose gate time constants come from the
 model's fit at tt (`model/parameters_tt.txt`, made by `make model-parameters`). Its least
-break-before-make gap is 3.63 ns over 3,723 transitions, against 3.39 ns from the
-transistors.
+break-before-make gap is 3.60 ns over 3,722 transitions, against 3.69 ns from the
+transistors (CI run of b3745cb).
 
 Each planted fault is caught in the same run: a driver output shunt wired to a series control
 (`insertion_loss_10ghz`), a series pull-down of the driver netlisted as a pMOS (the model row, at
