@@ -203,7 +203,7 @@ pads whose grounds meet the chip ground without a shared path.
 | `sp4t_bias_osc` | `cells/sp4t_bias_osc.sch` (xschem) | ring oscillator of 64 MHz or more, run only while `nbias` is high and a comparator finds the tap of an rhigh divider from vdd to vneg above vss |
 | `sp4t_bias_pump` | `cells/sp4t_bias_pump.sch` (xschem) | cross-coupled negative charge pump with 2 pF flying capacitors, an 11.4 pF reservoir and the hv switch that ties vneg to vss while `nbias` is low |
 | `sp4t_sequencer` | `rtl/sp4t_sequencer.sv` | synchronisers and break-before-make decode, synthesised to 45 SG13G2 cells (674 transistors) |
-| `sp4t_sequencer`, routed | `flow/config.mk`, `flow/sp4t_sequencer.sdc` | the same RTL through the stock OpenROAD flow, 67 cells after repair and clock tree in a 94.3 um square die, kept in `build/` |
+| `sp4t_sequencer`, routed | `flow/config.mk`, `flow/sp4t_sequencer.sdc` | the same RTL through the stock OpenROAD flow, 67 cells after repair and clock tree in a 94.3 um square die, kept in `build/`; `make routed` converts its netlist to SPICE for the `function` bench |
 | `sp4t_arm` model | `model/sp4t_arm.va` (OpenVAF) | one arm as admittances that follow their gates, each gate an RC, parameters fitted at each corner by `scripts/model_fit.tcl` (`doc/model.rst`) |
 | `waspfourthrow` | `cells/waspfourthrow.spice` | the top level |
 
@@ -238,7 +238,8 @@ from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed i
 | `make model-parameters` | refits the model at tt and rewrites `model/parameters_tt.txt`, which the logic bench reads |
 | `make model-record` | S-parameters from 0.1 to 20 GHz on the model and the extracted core at every corner and crossing (`doc/model.rst`) |
 | `make sequencer-sim` | the sequencer's Icarus bench and reset test, as the `logic` bench runs them |
-| `make flow`, `make flow-layout` | the sequencer through the stock OpenROAD flow in `build/flow`, and a picture of the routed block |
+| `make flow`, `make flow-layout` | the sequencer through the stock OpenROAD flow in `build/flow` (once a CI run, ahead of sign-off, whose `flow` bench reads it), and a picture of the routed block |
+| `make routed` | the routed netlist as SPICE (`sp4t_sequencer_routed`) and the whole circuit with it, for the `function` bench |
 | `make layout`, `make extracted` | draws the core into `build/gds/sp4t_core.gds`, and extracts it with its fingers merged |
 | `make layout-png` | renders `doc/sp4t_core_layout.png` |
 | `make iip3` | the two-tone IIP3 bench at typical on its own |
