@@ -2,6 +2,7 @@
 
 package require math::linearalgebra
 source [file join [file dirname [file normalize [info script]]] wavedata.tcl]
+source [file join [file dirname [file normalize [info script]]] merge_fingers.tcl]
 
 namespace eval ::model {
     variable pi 3.14159265358979323846
@@ -48,20 +49,13 @@ proc ::model::read_core {path {cell sp4t_core}} {
     set text [read $channel]
     close $channel
 
-    # continuation lines
+    if {[catch {merge_fingers::statements $text} items]} {
+        error "$path: $items"
+    }
     set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path: continuation before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
+    foreach item $items {
+        if {[dict get $item kind] eq "statement"} {
+            lappend lines [dict get $item text]
         }
     }
 

@@ -1,6 +1,7 @@
 # Rated input power from the peak terminal voltages of the arm and hv devices
 
 source [file join [file dirname [file normalize [info script]]] wavedata.tcl]
+source [file join [file dirname [file normalize [info script]]] merge_fingers.tcl]
 
 namespace eval ::stress {
     variable defaults {
@@ -37,20 +38,14 @@ proc ::stress::cards {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    if {[catch {merge_fingers::statements [string tolower $text]} items]} {
+        error "$path: $items"
+    }
     set cards {}
-    foreach line [split [string tolower $text] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
+    foreach item $items {
+        if {[dict get $item kind] eq "statement"} {
+            lappend cards [dict get $item text]
         }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $cards]} {
-                error "$path: continuation before any card"
-            }
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-            continue
-        }
-        lappend cards $line
     }
     return $cards
 }
