@@ -318,3 +318,17 @@ A planted driver fault that stopped the model bench
   and a row with an error is not a failure. Fix: the fault is aimed at ``isolation_10ghz``,
   which it drops to 33 dB at ff_hot. Run: the faults check of the CI run of b3745cb, and
   ``sparam`` at every corner on a patched copy.
+
+Ratioed level shifter of the driver
+  Symptom: the first shifter of the level-shifted driver, a plain ratioed latch, either failed
+  to flip or took 3 to 5 ns. With the cross-coupled devices on top of the stack, one side's 2 V
+  swing coupled into the other while it floated and put 2.7 V across a latch device at
+  ff_cold. Cause: the pull-up fought a latch that was fully on. Fix: an input-driven hv NMOS
+  above a cross-coupled one on each side, with its gate at vss and source at vneg, so it is all
+  but off. Run: ``driver_resistance`` and scratch transients of the driver at ff_cold.
+
+Comparator tail below vss
+  Symptom: with ``nbias`` falling while vneg was still negative, the oscillator's comparator
+  tail and its n-well drifted to -0.13 V. Cause: the tail floated once its bias was cut. Fix: a
+  clamp holds the tail at vss while ``nbias`` is low. Run: scratch transients of the oscillator
+  at ff_cold and ss_hot.
