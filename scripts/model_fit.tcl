@@ -283,10 +283,13 @@ proc ::model::wiring {core arms} {
 
 # Block decks
 
+# The drivers' isolated wells carry almost no junction current at the cold corners, and 1 TOhm
+# from every node to ground keeps their operating point solvable.
 proc ::model::header {title} {
     return [join [list $title \
             ".include $::env(SIGNOFF_HEADER)" \
-            ".include $::env(SIGNOFF_NETLIST)" ""] \n]
+            ".include $::env(SIGNOFF_NETLIST)" \
+            ".option rshunt=1e12" ""] \n]
 }
 
 proc ::model::driver_instance {name inputs outputs} {
@@ -441,7 +444,7 @@ proc ::model::step_deck {arms wiring} {
             foreach end [expr {$role eq "ser" ? {common throw} : {throw}}] {
                 lappend lines "v$role${arm}_$end $role${arm}_$end 0 0"
             }
-            lappend saved v(${role}${arm}_gate)
+            lappend saved v(${role}${arm}_gate) v(g_$role$arm)
         }
     }
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $saved { }]"
@@ -940,53 +943,46 @@ proc ::model::interpolate {xs ys x} {
     }
 }
 
-# Time constant of one edge between from and to: the 10% to 90% time of a step that runs
-# from its level at from to its level at to, over ln 9, as for a single pole.
-proc ::model::edge_time_constant {times values from to} {
-    set start ""
-    set end ""
-    foreach t $times v $values {
-        if {$start eq "" && $t >= $from} {
-            set start $v
-        }
-        if {$t <= $to} {
-            set end $v
-        }
+# Time constant of one edge from from to to, as the RC that the gate's own control pin drives:
+# the area between the pin's and the gate's waveforms over the gate's swing. That is the first
+# moment of the gate's response, so an RC of this time constant driven by the same driver output
+# keeps the gate's mean delay, whatever the edge of the driver itself. A gate that does not move
+# has no time constant, and gives an empty result.
+proc ::model::gate_time_constant {times pin gate from to} {
+    if {[llength $times] != [llength $pin] || [llength $times] != [llength $gate]} {
+        error "the pin and the gate have [llength $pin] and [llength $gate] samples for [llength $times] times"
     }
-    if {$start eq "" || $end eq "" || [lindex $times end] < $to} {
+    if {[lindex $times end] < $to} {
+        error "no samples from $from to $to s"
+    }
+    set area 0.0
+    set start ""
+    set previous_time ""
+    foreach t $times p $pin g $gate {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        if {$start eq ""} {
+            set start $g
+        } else {
+            set area [expr {$area + 0.5 * ($t - $previous_time) * ($p - $g + $previous_difference)}]
+        }
+        set previous_time $t
+        set previous_difference [expr {$p - $g}]
+        set end $g
+    }
+    if {$start eq "" || $previous_time <= $from} {
         error "no samples from $from to $to s"
     }
     set swing [expr {$end - $start}]
-    if {abs($swing) < 0.1} {
-        error "no edge from $from to $to s (swing $swing V)"
+    if {abs($swing) < 0.05} {
+        return ""
     }
-    set crossings {}
-    foreach share {0.1 0.9} {
-        set level [expr {$start + $share * $swing}]
-        set found ""
-        set previous_time ""
-        foreach t $times v $values {
-            if {$t < $from || $t > $to} {
-                continue
-            }
-            if {$previous_time ne "" && ($previous_value - $level) * ($v - $level) <= 0.0
-                    && $v != $previous_value} {
-                set found [expr {$previous_time + ($level - $previous_value)
-                        / ($v - $previous_value) * ($t - $previous_time)}]
-            }
-            set previous_time $t
-            set previous_value $v
-        }
-        if {$found eq ""} {
-            error "the edge from $from to $to s never crosses [expr {$share * 100}]%"
-        }
-        lappend crossings $found
+    set tau [expr {$area / $swing}]
+    if {$tau <= 0.0} {
+        error "the gate leads its pin from $from to $to s"
     }
-    lassign $crossings ten ninety
-    if {$ninety <= $ten} {
-        error "the edge from $from to $to s crosses 90% before 10%"
-    }
-    expr {($ninety - $ten) / log(9.0)}
+    return $tau
 }
 
 # Worst of each selection's difference in loss, as {selection error}
@@ -1133,18 +1129,45 @@ proc ::model::fit {directory core vdd} {
         dict set parameters arm$arm threshold_slope $slope
     }
 
-    # gate time constants, the mean of the turn-on and turn-off edges
+    # gate time constants, the mean of the turn-on and turn-off edges, and the levels that each
+    # gate settles at against the rails
     simulate $directory steps [step_deck $arms $wiring]
     set wave [wavedata::read [file join $directory gates.dat]]
     set times [wavedata::times $wave]
+    set level_error 0.0
+    set stuck {}
+    set slowest 0.0
     foreach arm {1 2 3 4} {
         foreach {role device} {ser series shi inner_shunt sho output_shunt} {
-            set values [wavedata::column $wave v(${role}${arm}_gate)]
-            set rise [edge_time_constant $times $values 0.9e-9 15.9e-9]
-            set fall [edge_time_constant $times $values 15.9e-9 31e-9]
-            dict set parameters arm$arm ${device}_gate_time_constant [expr {($rise + $fall) / 2.0}]
+            set gate [wavedata::column $wave v(${role}${arm}_gate)]
+            set pin [wavedata::column $wave v(g_$role$arm)]
+            set edges {}
+            foreach {from to} {0.9e-9 15.9e-9 15.9e-9 31e-9} {
+                lappend edges {*}[gate_time_constant $times $pin $gate $from $to]
+            }
+            if {[llength $edges]} {
+                set tau [expr {[tcl::mathop::+ {*}$edges] / [llength $edges]}]
+                dict set parameters arm$arm ${device}_gate_time_constant $tau
+                set slowest [expr {max($slowest, $tau)}]
+            } else {
+                lappend stuck $arm $device
+            }
+            set on [interpolate $times $gate 15.9e-9]
+            set off [interpolate $times $gate 31e-9]
+            set level_error [expr {max($level_error, abs($on - $vdd), abs($off))}]
         }
     }
+
+    # A gate that never moves is a disagreement with the model, which the level figure carries,
+    # and it gets the slowest gate's time constant so that the comparisons still run.
+    foreach {arm device} $stuck {
+        puts "no edge: the $device gate of arm $arm, given the slowest gate's time constant"
+        if {$slowest <= 0.0} {
+            error "no gate moves in the gate steps"
+        }
+        dict set parameters arm$arm ${device}_gate_time_constant $slowest
+    }
+    dict set parameters gate_level_error $level_error
     return $parameters
 }
 
@@ -1234,6 +1257,7 @@ proc ::model::run {arguments} {
 
     set parameters [fit $directory [read_core $::env(SIGNOFF_NETLIST)] $vdd]
     wavedata::figures [unit_figures $parameters]
+    puts "gate_level_error_mv = [format %.4g [expr {[dict get $parameters gate_level_error] * 1e3}]]"
 
     if {[dict get $options -record]} {
         set results [compare $directory record $parameters $vdd 0.1e9 20e9 200]

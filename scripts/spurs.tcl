@@ -100,23 +100,23 @@ proc ::spurs::worst {ripple transfer top} {
     return $worst
 }
 
-# Rising edges of the oscillator's phase output, counted at the middle of its swing
-proc ::spurs::edges {phase} {
+# Times of the rising edges of the oscillator's phase output, taken at the middle of its swing
+proc ::spurs::edges {times phase} {
     set low [tcl::mathfunc::min {*}$phase]
     set high [tcl::mathfunc::max {*}$phase]
     if {$high - $low < 0.5} {
-        return 0
+        return {}
     }
     set middle [expr {($low + $high) / 2.0}]
-    set count 0
+    set found {}
     set previous [lindex $phase 0]
-    foreach value [lrange $phase 1 end] {
+    foreach t [lrange $times 1 end] value [lrange $phase 1 end] {
         if {$previous < $middle && $value >= $middle} {
-            incr count
+            lappend found $t
         }
         set previous $value
     }
-    return $count
+    return $found
 }
 
 proc ::spurs::main {arguments} {
@@ -128,13 +128,24 @@ proc ::spurs::main {arguments} {
         error "transfer file has [expr {[llength [dict get $transfer columns]] - 1}] port columns, not 5"
     }
 
-    # A record without a burst of the pump would read the slow decay between bursts alone.
+    lassign [worst $ripple $transfer $top] level port frequency amplitude
+
+    # The pump must run through the record, or its tones fall where the window is near zero.
     set values [lindex [dict get $ripple columns] 1]
-    set count [edges [wavedata::column $ripple v(phase)]]
+    set times [wavedata::times $ripple]
+    set found [edges $times [wavedata::column $ripple v(phase)]]
+    set count [llength $found]
     if {$count == 0} {
         error "the ripple record holds no edge of the pump's clock"
     }
-    lassign [worst $ripple $transfer $top] level port frequency amplitude
+    set start [lindex $times 0]
+    set span [expr {[lindex $times end] - $start}]
+    set first [expr {([lindex $found 0] - $start) / $span}]
+    set last [expr {([lindex $found end] - $start) / $span}]
+    if {$first > 0.25 || $last < 0.75} {
+        error "the pump's edges run from [format %.0f [expr {$first * 100}]]% to\
+                [format %.0f [expr {$last * 100}]]% of the ripple record, not across its middle half"
+    }
     puts "worst tone at $port, [format %.4g [expr {$frequency / 1e6}]] MHz, from\
             [format %.3g [expr {$amplitude * 1e3}]] mV of ripple"
     wavedata::figures [list \

@@ -291,45 +291,66 @@ test threshold-short {a sweep of a few points fails} -body {
 
 # Gate time constant
 
-# Rises from 0 to 1.2 V with a 0.5 ns time constant at 1 ns, falls with 0.8 ns at 16 ns
+# The pin ramps over 1 ns from 1 ns and over 0.6 ns from 16 ns, and the gate follows it through
+# an RC of 0.5 ns on the way up and 0.8 ns on the way down.
 proc gate_wave {} {
     set times {}
-    set values {}
-    for {set k 0} {$k <= 3100} {incr k} {
-        set t [expr {$k * 1e-11}]
+    set pin {}
+    set gate {}
+    set v 0.0
+    for {set k 0} {$k <= 31000} {incr k} {
+        set t [expr {$k * 1e-12}]
         if {$t < 1e-9} {
-            set v 0.0
+            set p 0.0
+        } elseif {$t < 2e-9} {
+            set p [expr {1.2 * ($t - 1e-9) / 1e-9}]
         } elseif {$t < 16e-9} {
-            set v [expr {1.2 * (1 - exp(-($t - 1e-9) / 0.5e-9))}]
+            set p 1.2
+        } elseif {$t < 16.6e-9} {
+            set p [expr {1.2 * (1 - ($t - 16e-9) / 0.6e-9)}]
         } else {
-            set top [expr {1.2 * (1 - exp(-15e-9 / 0.5e-9))}]
-            set v [expr {$top * exp(-($t - 16e-9) / 0.8e-9)}]
+            set p 0.0
+        }
+        set tau [expr {$t < 16e-9 ? 0.5e-9 : 0.8e-9}]
+        if {$k > 0} {
+            set v [expr {$v + ($p - $v) * (1 - exp(-1e-12 / $tau))}]
         }
         lappend times $t
-        lappend values $v
+        lappend pin $p
+        lappend gate $v
     }
-    list $times $values
+    list $times $pin $gate
 }
 
-test edge-rise {turn-on time constant} -body {
-    lassign [gate_wave] times values
-    near [::model::edge_time_constant $times $values 0.9e-9 15.9e-9] 0.5e-9 0.01
+test gate-rise {turn-on time constant behind a slow pin} -body {
+    lassign [gate_wave] times pin gate
+    near [::model::gate_time_constant $times $pin $gate 0.9e-9 15.9e-9] 0.5e-9 0.01
 } -result 1
 
-test edge-fall {turn-off time constant, not the turn-on one} -body {
-    lassign [gate_wave] times values
-    near [::model::edge_time_constant $times $values 15.9e-9 31e-9] 0.8e-9 0.01
+test gate-fall {turn-off time constant, not the turn-on one} -body {
+    lassign [gate_wave] times pin gate
+    near [::model::gate_time_constant $times $pin $gate 15.9e-9 31e-9] 0.8e-9 0.01
 } -result 1
 
-test edge-none {a window without an edge fails} -body {
-    lassign [gate_wave] times values
-    ::model::edge_time_constant $times $values 10e-9 15e-9
-} -returnCodes error -match glob -result {no edge from *}
+test gate-pin-swapped {a gate that leads its pin fails} -body {
+    lassign [gate_wave] times pin gate
+    ::model::gate_time_constant $times $gate $pin 0.9e-9 15.9e-9
+} -returnCodes error -match glob -result {the gate leads its pin *}
 
-test edge-past-end {a window past the last sample fails} -body {
-    lassign [gate_wave] times values
-    ::model::edge_time_constant $times $values 15.9e-9 40e-9
+test gate-none {a window without an edge has no time constant} -body {
+    lassign [gate_wave] times pin gate
+    ::model::gate_time_constant $times $pin $gate 10e-9 15e-9
+} -result {}
+
+test gate-past-end {a window past the last sample fails} -body {
+    lassign [gate_wave] times pin gate
+    ::model::gate_time_constant $times $pin $gate 15.9e-9 40e-9
 } -returnCodes error -match glob -result {no samples from *}
+
+test gate-short-pin {a pin with fewer samples than the gate fails} -body {
+    lassign [gate_wave] times pin gate
+    ::model::gate_time_constant $times [lrange $pin 1 end] $gate 0.9e-9 15.9e-9
+} -returnCodes error -match glob -result {the pin and the gate have *}
 
 # Worst selection
 

@@ -15,13 +15,15 @@ file mkdir $scratch
 
 # A ripple of -0.6 V with a tone of the amplitude at the frequency, 4096 points each 40 ps, and
 # a phase output that has the given count of rising edges
-proc ripple_file {name amplitude frequency {edges 3} {points 4096} {step 40e-12}} {
+# over the first share of the record
+proc ripple_file {name amplitude frequency {edges 3} {points 4096} {step 40e-12} {share 1.0}} {
     set path [file join $::scratch $name.dat]
     set channel [open $path w]
     puts $channel " time v(vneg) v(phase)"
+    set pumped [expr {int($share * $points)}]
     for {set k 0} {$k < $points} {incr k} {
         set t [expr {$k * $step}]
-        set phase [expr {(($k * 2 * $edges / $points) % 2) ? 1.2 : 0.0}]
+        set phase [expr {$k < $pumped && (($k * 2 * $edges / $pumped) % 2) ? 1.2 : 0.0}]
         puts $channel [format " %.12e %.12e %.3f" $t \
                 [expr {-0.6 + $amplitude * sin(2 * $::wavedata::pi * $frequency * $t)}] $phase]
     }
@@ -73,6 +75,14 @@ test spurs-edges {the pump's rising edges are counted} -body {
 test spurs-no-burst {a record with no edge of the pump's clock fails} -body {
     run_spurs [ripple_file quiet 0.01 $on_bin 0] [transfer_file quiet_transfer {1e-4 1e-4 1e-3 1e-4 1e-4}]
 } -match glob -result {1 *holds no edge*}
+
+test spurs-early-burst {a record whose only edges lie in its first tenth fails} -body {
+    run_spurs [ripple_file early 0.01 $on_bin 5 4096 40e-12 0.1] [transfer_file early_transfer {1e-4 1e-4 1e-3 1e-4 1e-4}]
+} -match glob -result {1 *not across its middle half*}
+
+test spurs-late-burst {a record whose edges start past its first quarter fails} -body {
+    run_spurs [ripple_file late 0.01 $on_bin 1] [transfer_file late_transfer {1e-4 1e-4 1e-3 1e-4 1e-4}]
+} -match glob -result {1 *not across its middle half*}
 
 test spurs-amplitude {twice the ripple reads 6 dB more} -body {
     lassign [run_spurs [ripple_file double 0.02 $on_bin] [transfer_file flat {1e-4 1e-4 1e-3 1e-4 1e-4}]] code output
