@@ -283,13 +283,10 @@ proc ::model::wiring {core arms} {
 
 # Block decks
 
-# The drivers' isolated wells carry almost no junction current at the cold corners, and 1 TOhm
-# from every node to ground keeps their operating point solvable.
 proc ::model::header {title} {
     return [join [list $title \
             ".include $::env(SIGNOFF_HEADER)" \
-            ".include $::env(SIGNOFF_NETLIST)" \
-            ".option rshunt=1e12" ""] \n]
+            ".include $::env(SIGNOFF_NETLIST)" ""] \n]
 }
 
 proc ::model::driver_instance {name inputs outputs} {
@@ -447,6 +444,7 @@ proc ::model::step_deck {arms wiring} {
             lappend saved v(${role}${arm}_gate) v(g_$role$arm)
         }
     }
+    lappend saved v(control)
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $saved { }]"
     lappend lines "tran 5p 31n 0 10p"
     lappend lines "wrdata gates.dat [join $saved { }]"
@@ -636,6 +634,11 @@ proc ::model::settling_deck {title core_line extra} {
     lappend lines "vser1 ser_b1 0 $fall" "vser2 ser_b2 0 $rise" "vser3 ser_b3 0 {vdd}" "vser4 ser_b4 0 {vdd}"
     lappend lines "vshu1 shu_b1 0 $rise" "vshu2 shu_b2 0 $fall" "vshu3 shu_b3 0 0" "vshu4 shu_b4 0 0"
     lappend lines "vsource source 0 dc 0 sin(0 0.2 2.5e9)" "rsource source rfc 50"
+
+    # A driver whose isolated wells carry almost no current, as at the cold corners with a
+    # pull-down that cannot reach vneg, leaves the operating point singular without 1 TOhm from
+    # every node to ground.
+    lappend lines ".option rshunt=1e12"
     foreach throw {1 2 3 4} {
         lappend lines "rload$throw rf$throw 0 50"
     }
@@ -1137,6 +1140,7 @@ proc ::model::fit {directory core vdd} {
     set level_error 0.0
     set stuck {}
     set slowest 0.0
+    set input [lmap value [wavedata::column $wave v(control)] {expr {$vdd - $value}}]
     foreach arm {1 2 3 4} {
         foreach {role device} {ser series shi inner_shunt sho output_shunt} {
             set gate [wavedata::column $wave v(${role}${arm}_gate)]
@@ -1152,6 +1156,13 @@ proc ::model::fit {directory core vdd} {
             } else {
                 lappend stuck $arm $device
             }
+            # from the control input, driver included
+            set delays {}
+            foreach {from to} {0.9e-9 15.9e-9 15.9e-9 31e-9} {
+                lappend delays {*}[gate_time_constant $times $input $gate $from $to]
+            }
+            dict set parameters arm$arm ${device}_gate_delay [expr {[llength $delays]
+                    ? [tcl::mathop::+ {*}$delays] / [llength $delays] : 0.0}]
             set on [interpolate $times $gate 15.9e-9]
             set off [interpolate $times $gate 31e-9]
             set level_error [expr {max($level_error, abs($on - $vdd), abs($off))}]
@@ -1226,13 +1237,14 @@ proc ::model::unit_figures {parameters} {
     lappend figures common_bias_resistance_kohm \
             [format %.5g [expr {1e-3 / [dict get $parameters common_bias_conductance]}]]
 
-    # The sequencer's logic bench reads these two, the slowest gate of each kind.
+    # The sequencer's logic bench reads these two, the slowest gate of each kind seen from its
+    # control input. Its switch model has no driver, so they carry the driver's delay as well.
     set series {}
     set shunt {}
     foreach arm {1 2 3 4} {
-        lappend series [dict get $parameters arm$arm series_gate_time_constant]
-        lappend shunt [dict get $parameters arm$arm inner_shunt_gate_time_constant] \
-                [dict get $parameters arm$arm output_shunt_gate_time_constant]
+        lappend series [dict get $parameters arm$arm series_gate_delay]
+        lappend shunt [dict get $parameters arm$arm inner_shunt_gate_delay] \
+                [dict get $parameters arm$arm output_shunt_gate_delay]
     }
     lappend figures series_gate_time_constant_ns \
             [format %.5g [expr {[tcl::mathfunc::max {*}$series] * 1e9}]]

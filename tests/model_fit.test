@@ -418,6 +418,7 @@ test at-frequency-outside {a frequency outside the sweep fails} -body {
 
 # Figures
 
+# Each gate's delay from its control input is its time constant and 1 ns of driver.
 proc fitted {series_taus} {
     set parameters [dict create common_capacitance 20e-15 common_bias_conductance 5e-5]
     foreach arm {1 2 3 4} tau $series_taus {
@@ -427,16 +428,20 @@ proc fitted {series_taus} {
         dict set parameters arm$arm series_gate_time_constant $tau
         dict set parameters arm$arm inner_shunt_gate_time_constant 0.4e-9
         dict set parameters arm$arm output_shunt_gate_time_constant [expr {$arm == 2 ? 0.7e-9 : 0.6e-9}]
+        foreach device {series inner_shunt output_shunt} {
+            dict set parameters arm$arm ${device}_gate_delay \
+                    [expr {[dict get $parameters arm$arm ${device}_gate_time_constant] + 1e-9}]
+        }
     }
     return $parameters
 }
 
-test figures-slowest-gate {the slowest series and shunt gates, wherever they are} -body {
+test figures-slowest-gate {the slowest series and shunt gates from their inputs, wherever they are} -body {
     set first [::model::unit_figures [fitted {0.5e-9 0.9e-9 0.6e-9 0.5e-9}]]
     set second [::model::unit_figures [fitted {0.9e-9 0.5e-9 0.6e-9 0.8e-9}]]
     list [dict get $first series_gate_time_constant_ns] [dict get $second series_gate_time_constant_ns] \
-            [dict get $first shunt_gate_time_constant_ns]
-} -result {0.9 0.9 0.7}
+            [dict get $first shunt_gate_time_constant_ns] [dict get $first arm2_series_gate_time_constant_ns]
+} -result {1.9 1.9 1.7 0.9}
 
 test figures-units {names carry their units and values are scaled to them} -body {
     set figures [::model::unit_figures [fitted {0.5e-9 0.5e-9 0.5e-9 0.5e-9}]]
