@@ -6,13 +6,10 @@ source [file join [file dirname [file normalize [info script]]] merge_fingers.tc
 
 namespace eval ::model {
     variable pi 3.14159265358979323846
-    variable frequency 10e9
 
     # The substrate branches are fitted at two frequencies, the upper one the row's.
     variable fit_frequencies {2e9 10e9}
     variable roles {ser shi sho}
-    variable role_names {ser series shi inner_shunt sho output_shunt}
-    variable states {on off}
     variable selections {1 2 3 4}
 
     # Bands of the long record, in Hz
@@ -22,21 +19,6 @@ namespace eval ::model {
         6_12ghz 6e9 12e9
         12_20ghz 12e9 20e9
     }
-}
-
-# SPICE numbers
-
-proc ::model::spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$}
-    if {![regexp -nocase $pattern $text -> mantissa suffix]} {
-        error "not a number: \"$text\""
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
 }
 
 # Extracted netlist
@@ -128,12 +110,12 @@ proc ::model::element {coreName path line words} {
             }
             lassign $words name first second value
             dict lappend core capacitors [dict create name $name first $first second $second \
-                    value [spice_number $value]]
+                    value [merge_fingers::number $value]]
         }
         R* {
             # Magic ties each floating piece of wire to ground through 1e15 ohm.
             if {[llength $words] != 4 || "0" ni [lrange $words 1 2]
-                    || [spice_number [lindex $words 3]] < 1e12} {
+                    || [merge_fingers::number [lindex $words 3]] < 1e12} {
                 error "$path: the model has no place for resistor $line"
             }
         }
@@ -236,7 +218,7 @@ proc ::model::wiring {core arms} {
             dict set owners [dict get $arms $arm $role pin] [list $arm $role]
         }
     }
-    set wiring [dict create common 0.0 dropped 0.0 blocks {}]
+    set wiring [dict create common 0.0 blocks {}]
     foreach arm {1 2 3 4} {
         dict set wiring coupling $arm 0.0
         dict set wiring line $arm 0.0
@@ -256,9 +238,6 @@ proc ::model::wiring {core arms} {
             expr {[regexp {^(com|rf[1-4])$} $node] ? $node : [continue]}
         }]
         switch [llength $ports] {
-            0 {
-                dict set wiring dropped [expr {[dict get $wiring dropped] + $value}]
-            }
             1 {
                 set port [lindex $ports 0]
                 if {$port eq "com"} {
@@ -287,6 +266,10 @@ proc ::model::header {title} {
     return [join [list $title \
             ".include $::env(SIGNOFF_HEADER)" \
             ".include $::env(SIGNOFF_NETLIST)" ""] \n]
+}
+
+proc ::model::control {} {
+    list "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
 }
 
 proc ::model::driver_instance {name inputs outputs} {
@@ -386,7 +369,7 @@ proc ::model::admittance_deck {arms wiring} {
         lappend sources vbias_$node
     }
 
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[control]
     foreach frequency $fit_frequencies {
         lappend lines "ac lin 1 $frequency $frequency"
         foreach source $sources {
@@ -410,7 +393,7 @@ proc ::model::dc_deck {arms vdd} {
         lappend lines "xresistor$arm resistor$arm 0 0 rhigh [join [dict get $resistor parameters] { }]"
         lappend lines "vresistor$arm resistor$arm 0 1"
     }
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "dc vgate 0 $vdd 0.01"
+    lappend lines {*}[control] "dc vgate 0 $vdd 0.01"
     lappend lines "let conductance = -vdrain#branch / 0.01"
     lappend lines "wrdata channel.dat conductance"
     foreach arm {1 2 3 4} {
@@ -445,7 +428,7 @@ proc ::model::step_deck {arms wiring} {
         }
     }
     lappend saved v(control)
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $saved { }]"
+    lappend lines {*}[control] "save [join $saved { }]"
     lappend lines "tran 5p 31n 0 10p"
     lappend lines "wrdata gates.dat [join $saved { }]"
     lappend lines "quit 0" ".endc" ".end" ""
@@ -507,7 +490,7 @@ proc ::model::sparam_deck {title core_line extra start stop points} {
     lappend lines "xmatch rfc com sp4t_lmatch"
     lappend lines $core_line
     lappend lines ".include [file normalize benches/sparam_drive.inc]"
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[control]
     lappend lines "foreach selection 1 2 3 4"
     lappend lines "  foreach throw 1 2 3 4" "    alterparam selected{\$throw} = 0" "  end"
     lappend lines "  alterparam selected{\$selection} = 1" "  reset"
@@ -547,7 +530,7 @@ proc ::model::passivity_deck {parameters vdd start stop points} {
             lappend vectors real(s_${row}_$column) imag(s_${row}_$column)
         }
     }
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}[control]
     foreach state {0 1 2 3 4} {
         foreach arm $selections {
             lappend lines "alterparam selected$arm = [expr {$arm == $state}]"
@@ -642,7 +625,7 @@ proc ::model::settling_deck {title core_line extra} {
     foreach throw {1 2 3 4} {
         lappend lines "rload$throw rf$throw 0 50"
     }
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(rf1)"
+    lappend lines {*}[control] "save v(rf1)"
     lappend lines "tran 10p 14n 0 10p" "wrdata settling.dat v(rf1)" "quit 0" ".endc" ".end" ""
     return [join $lines \n]
 }
@@ -1256,7 +1239,6 @@ proc ::model::unit_figures {parameters} {
 # Command line
 
 proc ::model::run {arguments} {
-    variable frequency
     variable bands
     set options [wavedata::options $arguments {-record 0}]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
@@ -1264,7 +1246,7 @@ proc ::model::run {arguments} {
             error "$name is not set: run this through signoff"
         }
     }
-    set vdd [spice_number $::env(SIGNOFF_VDD)]
+    set vdd [merge_fingers::number $::env(SIGNOFF_VDD)]
     set directory $::env(SIGNOFF_DIR)
 
     set parameters [fit $directory [read_core $::env(SIGNOFF_NETLIST)] $vdd]
