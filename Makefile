@@ -17,7 +17,7 @@ STIMULI = $(SEQUENCES:benches/%.seq=build/benches/%.inc) $(SEQUENCES:benches/%.s
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES = sparam p1db_schematic p1db idle switching function
 
-.PHONY: all netlists typical test tcltest signoff iip3 ground crossings currents clean
+.PHONY: all netlists typical test tcltest signoff iip3 ground crossings currents gate-body clean
 
 all: netlists typical
 
@@ -89,6 +89,10 @@ ground: netlists extracted
 crossings: netlists extracted
 	set -o pipefail; $(SIGNOFF) sim studies/waspfourthrow.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
+
+gate-body: netlists
+	set -o pipefail; $(SIGNOFF) sim studies/waspfourthrow.toml gate_body --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+	  -j $(JOBS) --out build/gate_body | tee build/gate_body.log
 
 currents: netlists
 	set -o pipefail; $(SIGNOFF) sim studies/waspfourthrow.toml p1db_currents --corner tt,ff_hot \
