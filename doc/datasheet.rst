@@ -380,10 +380,29 @@ schematic arms.
      - 12.2 dBm
 
 At these ratings the selected series device sees 2.4 to 2.6 V from gate to body, over the
-card's 1.6 V for that pair, in both modes: its gate sits at ``vdd`` over a body at ``vss`` and
+card's 1.6 V for that pair, in both modes. Its gate sits at ``vdd`` over a body at ``vss`` and
 rides half of the swing. Its oxide sees gate to channel, which the rated pairs cover, but the
-card's figure is not met, and an estimate puts that crossing near 3 to 4 dBm in both modes.
-The supply must stay within the operating range, 1.08 to 1.32 V.
+card's gate-body figure is not met above the input powers below, run in the specified mode with
+``make gate-body`` (schematic arms). This is an open item of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input power at which the selected series device reaches 1.6 V gate-body, ``nbias`` low
+   * - tt
+     - 2.5 dBm
+   * - ss_hot
+     - 4.8 dBm
+   * - ss_cold
+     - 4.7 dBm
+   * - ff_hot
+     - -0.5 dBm
+   * - ff_cold
+     - -0.6 dBm
+
+At the fast corners the gate sits at 1.32 V, so 0.3 V of swing already reaches 1.6 V. The
+supply must stay within the operating range, 1.08 to 1.32 V.
 
 Curves
 ------

@@ -214,20 +214,58 @@ the mode the rating binds, and it misses the 13 dBm that the plan asked for at e
 plan estimated 13.5 dBm from the 50 ohm port, but the matching inductor steps ``com`` up to
 1.75 V peak at 14 dBm. At the ff corners the off series device's gate-drain binds first, since
 its gate sits 0.66 V lower. The power that may be applied still rises from 9.2 dBm to 12.2 dBm.
-Two series devices in a stack would raise the rating, at a cost in loss and isolation that the
-plan does not take.
+
+We tried three times at ss_hot to reach 13 dBm, each on a copy of ``stress``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rated, ``nbias`` high, ss_hot
+   * - As built, 0.4 nH matching inductor
+     - 12.2 dBm
+   * - 0.3 nH matching inductor (return loss 12.9 dB at ss_hot in a copy of ``sparam``)
+     - 12.2 dBm
+   * - No matching inductor, its 2.09 ohm of loss kept (arm devices only, 11 to 15 dBm)
+     - 12.3 dBm
+
+The step-up of the inductor accounts for about 0.2 dB of the shortfall. Without it the off
+series devices still reach 1.5 V drain-source at 12.3 dBm, where a matched 50 ohm node would
+swing 1.30 V peak. The n+ junctions on ``com`` clamp its negative peaks near -0.7 V, so its
+positive peaks grow faster than the drive. With the bodies at the substrate, as the
+specification asks, only two series devices in a stack would split that voltage, a change of
+the arms that the plan does not take. The row therefore stands in the pending list as out of
+reach, with these three attempts and its best figure.
 
 The P1dB misses 14 dBm at ss_hot, where the junctions to the substrate, not the channels, carry
-the diverted current at 85 C. Bias forced to -0.7 and -0.9 V in place of the generator (a trial,
-not a design) gave 13.0 and 13.1 dBm, so more bias does not help.
+the diverted current at 85 C. Its attempts were run on copies of the ss_hot deck of
+``p1db_nbias_schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - P1dB at ss_hot
+   * - As built, vneg at -vdd/2
+     - 12.9 dBm
+   * - vneg forced to -0.7 V and to -0.9 V in place of the generator (a trial, not a design)
+     - 13.0 and 13.1 dBm
+   * - Series devices of 56 um instead of 70 um, for less n+ junction on ``com``
+     - 12.2 dBm
+
+More bias does not help, because the channels already carry nothing at 13 dBm. A smaller
+junction on ``com`` made it worse, and we did not trace which junction then took the current.
+Each junction is set by the device that the arm needs, so the row is out of reach with the
+bodies at the substrate and stands pending with its best figure.
 
 The hv devices keep at least 1.0 V of margin to 3.0 V at the ratings, with the least at the
 driver's series pull-down of throw 1 (2.0 V drain-source at the ff corners). The selected series
 device's gate-body voltage reaches 2.4 to 2.6 V at the ratings of both modes, over the lv
 card's 1.6 V for that pair. Its gate sits at vdd through its rhigh resistor and rides the swing
 on an inverted channel, so its oxide sees gate to channel, which the rated pairs cover. The
-card's figure is still not met, and an estimate (not a run) puts the crossing near 3 to 4 dBm in
-both modes, so this stays open.
+card's figure is still not met. ``make gate-body`` runs the crossing in the specified mode on
+the schematic arms: 2.5 dBm at tt, 4.8 at ss_hot, 4.7 at ss_cold, -0.5 at ff_hot and -0.6 dBm at
+ff_cold, printed in the datasheet's absolute maximum ratings. This stays open.
 
 Start-up, regulation and load
 -----------------------------
