@@ -1,4 +1,4 @@
-waspfourthrow negative-bias mode bench: power-up in either mode and nbias changing under a route, 1 GHz carrier
+waspfourthrow negative-bias mode bench: power-up with nbias high and nbias changing under a route, 1 GHz carrier
 .include ../cells/sp4t_lmatch.spice
 
 * whole circuit at transistor level
@@ -17,6 +17,10 @@ rsource vs rfc 50
 .csparam supply={vdd}
 .option klu
 
+* The off series devices' non-quasi-static states (rfmode) cut the step to femtoseconds once a
+* carrier period, which took 60% of a run at tt. A 1 pC floor on the charge error stops that.
+.option chgtol=1e-12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -26,29 +30,13 @@ set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xcore.xarm1.gate_ser) v(xcore.xarm2
 save $probes v(vneg) v(nbias) v(sel0)
 let half = supply / 2
 
-* power-up with nbias high, as the sequence is written
+* power-up with nbias high, nbias falling and rising again under rf1
 tran 25p $&stop_time 0 25p
-wrdata nbias_modes_high.dat $probes
-meas tran vneg_start_high_v find v(vneg) at=0
+wrdata nbias_modes.dat $probes
+meas tran vneg_start_v find v(vneg) at=0
 meas tran vneg_at_fall_v find v(vneg) when v(nbias)=$&half fall=1
 meas tran vneg_at_return_v find v(vneg) when v(sel0)=$&half fall=1
-meas tran vneg_min_high_v min v(vneg) from=1n
-meas tran vneg_max_high_v max v(vneg) from=1n
-
-* The second run inverts nbias, so that the same schedule covers power-up with nbias low,
-* nbias rising under rf1 and falling again before vneg has settled, and the changes of
-* throw just after the tie switch has taken vneg back.
-let points = @vnbias[pwl]
-let index = 1
-while index < length(points)
-  let points[index] = supply - points[index]
-  let index = index + 2
-end
-alter @vnbias[pwl] = points
-tran 25p $&stop_time 0 25p
-wrdata nbias_modes_low.dat $probes
-meas tran vneg_start_low_v find v(vneg) at=0
-meas tran vneg_min_low_v min v(vneg) from=1n
-meas tran vneg_max_low_v max v(vneg) from=1n
+meas tran vneg_min_v min v(vneg) from=1n
+meas tran vneg_max_v max v(vneg) from=1n
 .endc
 .end

@@ -22,6 +22,10 @@ rsource vs rfc 50
 .csparam supply={vdd}
 .option klu
 
+* At ff_hot the off series devices' non-quasi-static states (rfmode) cut the step to femtoseconds
+* once a carrier period, and a run took 26 min. A 1 pC floor on the charge error stops that.
+.option chgtol=1e-12
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,12 +18,6 @@ rsource vs rfc 50
 * the gain has dropped by 1 dB, or down while it has already, so that two neighbouring levels
 * straddle the drop for p1db.tcl to interpolate. The deck reads the drop as the script does,
 * and the 0.05 dB margin covers the difference between the two readings.
-.save v(vs) v(rf1)
-
-* The sweep takes the small-signal gain at -10 dBm, then steps 1 dB up from 10 dBm until
-* the gain has dropped by 1 dB, or down while it has already, so that two neighbouring levels
-* straddle the drop for p1db.tcl to interpolate. The deck reads the drop as the script does,
-* and the 0.05 dB margin covers the difference between the two readings.
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,6 +31,8 @@ rsource vs rfc 50
 .save @n.xarm2.xmser.nsg13_lv_nmos[ijs] @n.xarm2.xmser.nsg13_lv_nmos[ijd] @n.xarm2.xmshi.nsg13_lv_nmos[ijs] @n.xarm2.xmshi.nsg13_lv_nmos[ijd] @n.xarm2.xmsho.nsg13_lv_nmos[ijs] @n.xarm2.xmsho.nsg13_lv_nmos[ijd]
 .save @n.xarm3.xmser.nsg13_lv_nmos[ijs] @n.xarm3.xmser.nsg13_lv_nmos[ijd] @n.xarm3.xmshi.nsg13_lv_nmos[ijs] @n.xarm3.xmshi.nsg13_lv_nmos[ijd] @n.xarm3.xmsho.nsg13_lv_nmos[ijs] @n.xarm3.xmsho.nsg13_lv_nmos[ijd]
 .save @n.xarm4.xmser.nsg13_lv_nmos[ijs] @n.xarm4.xmser.nsg13_lv_nmos[ijd] @n.xarm4.xmshi.nsg13_lv_nmos[ijs] @n.xarm4.xmshi.nsg13_lv_nmos[ijd] @n.xarm4.xmsho.nsg13_lv_nmos[ijs] @n.xarm4.xmsho.nsg13_lv_nmos[ijd]
+* Internal nodes of the driver and the generator, by their names in those schematics. A
+* renaming inside these cells is followed in this block and in the .nodeset above, nowhere else.
 .save v(xdriver.ser1_stage2) v(xdriver.ser1_stage3) v(xdriver.ser1_shifted) v(xdriver.ser1_shifted_b) v(xdriver.ser1_stack) v(xdriver.ser1_stack_b)
 .save v(xdriver.ser2_stage2) v(xdriver.ser2_stage3) v(xdriver.ser2_shifted) v(xdriver.ser2_shifted_b) v(xdriver.ser2_stack) v(xdriver.ser2_stack_b)
 .save v(xdriver.ser3_stage2) v(xdriver.ser3_stage3) v(xdriver.ser3_shifted) v(xdriver.ser3_shifted_b) v(xdriver.ser3_stack) v(xdriver.ser3_stack_b)
@@ -47,15 +49,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Each mode's sweep starts near its rating (12.2 to 12.8 dBm with nbias high, 13.2 to 15.7
+* with nbias low) and steps 1 dB up while every arm pair is within its limit, or down from a
+* start already past it, until two neighbouring levels straddle the limit, from 9 to 17 dBm.
 foreach mode 0 1
   alterparam nbias_high = $mode
-  set found = 0
+  if $mode = 0
+    set level = 14
+  else
+    set level = 12
+  end
+  set step = 1
+  set first = 1
+  set searching = 1
   set rated = 0
-  set previous_level = 0
-  let previous = vector(32) * 0 - 1
-
-  * power sweep
-  foreach level 9 10 11 12 13 14 15 16 17
+  let lower = vector(32) * 0
+  let upper = vector(32) * 0
+  while $searching = 1
     alterparam available_power = $level
     reset
     tran 2p 4n 0 2p
@@ -79,26 +89,47 @@ foreach mode 0 1
       let pair = pair + 8
     end
     let margins = 1.5 - peaks
-    let past = margins lt 0
-    let within = previous ge 0
-    let crossings = $previous_level + previous / (abs(previous - margins) + 1e-12) * ($level - $previous_level)
-    let lowest = vecmin(past * (within * crossings + (1 - within) * $level) + (1 - past) * 1000)
-    if $found = 0
-      if lowest < 1000
-        set found = 1
-        set rated = "$&lowest"
-      end
-    end
+    let past = vecmin(margins) lt 0
     let pair = 0
     while pair < 32
-      let previous[pair] = margins[pair]
+      let upper[pair] = past * margins[pair] + (1 - past) * upper[pair]
+      let lower[pair] = (1 - past) * margins[pair] + past * lower[pair]
       let pair = pair + 1
     end
-    set previous_level = $level
+
+    * The first level sets the direction, and the first level on the other side of the
+    * limit ends the search.
+    if $first = 1
+      if past
+        set step = -1
+      end
+      set first = 0
+    else
+      let bracket = past * ($step gt 0) + (1 - past) * ($step lt 0)
+      if bracket
+        let crossed = upper lt 0
+        let crossings = lower / (lower - upper + 1e-12) * crossed + (1 - crossed) * 1000
+        let lowest = vecmin(crossings) + $level - ($step gt 0)
+        set rated = "$&lowest"
+        set searching = 0
+      end
+    end
+
+    * A sweep that leaves 9 to 17 dBm runs its cross-check at the edge, and the post script
+    * fails the rating there.
+    if $searching = 1
+      let next = $level + $step
+      if next gt 17
+        set rated = $level
+        set searching = 0
+      end
+      if next lt 9
+        set rated = $level
+        set searching = 0
+      end
+      set level = "$&next"
+    end
     destroy all
-  end
-  if $found = 0
-    set rated = $previous_level
   end
 
   * The kit's overvoltage report (its SWSOA switch) at the rated input. The post script

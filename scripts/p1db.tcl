@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] wavedata.tcl]
 
 namespace eval ::p1db {
     variable defaults {
-        -pattern "" -source "" -output "" -freq_hz 5e9 -from_ns "" -z0 50
+        -pattern "" -source "" -output "" -freq_hz 5e9 -from_ns "" -z0 50 -max_step_db ""
     }
     variable required {-pattern -source -output -from_ns}
     variable failed -1e6
@@ -44,6 +44,9 @@ proc ::p1db::level {path options} {
 
 # Sweep
 
+# The first level down by 1 dB and the one below it straddle the point. With -max_step_db,
+# a sweep that steps around compression must hold two such levels that close together, and
+# the gap is returned so that a wider one fails.
 proc ::p1db::compression {levels} {
     variable failed
     set levels [lsort -real -index 0 $levels]
@@ -55,11 +58,11 @@ proc ::p1db::compression {levels} {
         if {$drop >= 1.0 && $previous ne ""} {
             lassign $previous pin0 drop0
             set point [expr {$pin0 + (1.0 - $drop0) / ($drop - $drop0) * ($pin - $pin0)}]
-            return [list $point $small]
+            return [list $point $small [list $pin0 $pin]]
         }
         set previous [list $pin $drop]
     }
-    return [list $failed $small]
+    return [list $failed $small {}]
 }
 
 proc ::p1db::run {arguments} {
@@ -73,12 +76,23 @@ proc ::p1db::run {arguments} {
         error "$pattern: [llength $paths] power level(s) found, 3 or more needed"
     }
     set levels [lmap path $paths {level $path $options}]
-    lassign [compression $levels] point small
+    lassign [compression $levels] point small straddle
     set problems {}
+    set step [dict get $options -max_step_db]
+    if {$step ne "" && [llength $straddle]} {
+        lassign $straddle below above
+        if {$above - $below > [wavedata::number $options -max_step_db]} {
+            lappend problems [format "the levels at %.2f and %.2f dBm straddle the 1 dB drop, further apart than %s dB" \
+                    $below $above $step]
+            set point $failed
+        }
+    }
     if {$point == $failed} {
-        set top [lindex [lsort -real -index 0 $levels] end]
-        lappend problems [format "no 1 dB compression up to %.2f dBm input (gain %.2f dB, small-signal %.2f dB)" \
-                [lindex $top 0] [lindex $top 1] $small]
+        if {![llength $problems]} {
+            set top [lindex [lsort -real -index 0 $levels] end]
+            lappend problems [format "no 1 dB compression up to %.2f dBm input (gain %.2f dB, small-signal %.2f dB)" \
+                    [lindex $top 0] [lindex $top 1] $small]
+        }
     } else {
         set point [format %.4f $point]
     }

@@ -7,7 +7,7 @@ namespace eval ::stress {
     variable defaults {
         -folder . -netlists "" -instances "" -arm_cells "" -log run.log
         -freq_hz 5e9 -from_ns 2 -z0 50 -arm_limit_v 1.5 -hv_limit_v 3.0
-        -tolerance_db 0.01 -vneg_tolerance_v 0.05 -kit_tolerance_v 0.05
+        -tolerance_db 0.01 -vneg_tolerance_v 0.05 -kit_tolerance_v 0.05 -max_step_db ""
     }
     variable required {-netlists -instances -arm_cells}
     variable pairs {gs {g s} gd {g d} ds {d s} gb {g b} db {d b} sb {s b}}
@@ -320,13 +320,14 @@ proc ::stress::run_file {path devices options {whole 0}} {
 # The level at which the worst margin crosses zero, between the last level within the limits
 # and the first past them. Each pair's margin is interpolated on its own, since the worst pair
 # may change between the two levels, and the lowest crossing is the rating. A sweep that never
-# crosses gives its edge and a note.
+# crosses gives its edge and a note, and no straddling pair of levels.
 proc ::stress::rating {levels} {
     set levels [lsort -real -index 0 $levels]
     set previous ""
     set notes {}
     set crossing ""
     set binding ""
+    set straddle {}
     foreach level $levels {
         lassign $level power margins
         set worst [tcl::mathfunc::min {*}[dict values $margins]]
@@ -349,6 +350,7 @@ proc ::stress::rating {levels} {
                 if {$crossing eq "" || $point < $crossing} {
                     set crossing $point
                     set binding $key
+                    set straddle [list $power0 $power]
                 }
             }
         }
@@ -359,7 +361,7 @@ proc ::stress::rating {levels} {
         set binding [lindex [lsort -real -stride 2 -index 1 $margins] 0]
         lappend notes [format "no level up to %.2f dBm passes the limits: the rating lies above it and is printed at it" $crossing]
     }
-    return [list $crossing $binding $notes]
+    return [list $crossing $binding $notes $straddle]
 }
 
 # The kit's overvoltage lines
@@ -504,7 +506,19 @@ proc ::stress::mode {folder mode devices options log} {
     }
 
     lassign [rating [lmap run $runs {list [dict get $run power] [dict get $run margins]}]] \
-            power binding notes
+            power binding notes straddle
+
+    # The rating stands only between two neighbouring levels of the search.
+    set straddled [llength $straddle]
+    set step [dict get $options -max_step_db]
+    if {$straddled && $step ne ""} {
+        lassign $straddle below above
+        if {$above - $below > [wavedata::number $options -max_step_db]} {
+            set straddled 0
+            lappend notes [format "the levels at %.2f and %.2f dBm straddle the limits, further apart than %s dB" \
+                    $below $above $step]
+        }
+    }
     set cross [overvoltage $log $mode $at_rating $options $devices]
     if {abs([dict get $at_rating power] - $power) > [wavedata::number $options -tolerance_db]} {
         error [format "the cross-check ran at %.4f dBm, the rating is %.4f dBm" \
@@ -514,7 +528,7 @@ proc ::stress::mode {folder mode devices options log} {
     set levels [lsort -real -index 0 [lmap run $runs {
         list [dict get $run power] {*}[lrange [dict get $run worst] 0 2]
     }]]
-    return [dict create power $power binding $binding notes $notes levels $levels \
+    return [dict create power $power straddled $straddled binding $binding notes $notes levels $levels \
             at_rating $at_rating cross $cross \
             vneg_start [dict get [lindex $runs 0] vneg_start] \
             vneg_low [tcl::mathfunc::min {*}[lmap run $every {dict get $run vneg_low}]] \
@@ -549,8 +563,13 @@ proc ::stress::run {arguments} {
         lassign [dict get $at_rating junction] junction junction_device
         lassign [dict get $at_rating body] body body_device body_pair
         set cross [dict get $outcome cross]
+        set rated [format %.3f [dict get $outcome power]]
+        if {![dict get $outcome straddled]} {
+            set rated -1e6
+            lappend lines "$label: no two neighbouring levels straddle the limits, so the rating is printed as failed"
+        }
         lappend figures \
-                rated_input${suffix}_dbm [format %.3f [dict get $outcome power]] \
+                rated_input${suffix}_dbm $rated \
                 worst_margin${suffix}_v [format %.4f $margin] \
                 hv_margin${suffix}_v [format %.4f $hv_margin] \
                 junction_forward${suffix}_ma [format %.4f [expr {$junction * 1e3}]] \

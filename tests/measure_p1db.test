@@ -155,6 +155,21 @@ test p1db-fail-2 {a sweep with no compression says so on stderr and exits 0} -bo
     list $code [lindex [split $stdout \n] 0] [string match "*no 1 dB compression*" $stderr]
 } -result {0 {input_p1db_dbm = -1e6} 1}
 
+test p1db-fail-3 {straddling levels further apart than -max_step_db print a failing figure} -body {
+    list [dict get [run $coarse -max_step_db 1.5] input_p1db_dbm] \
+            [expr {[dict get [run $full -max_step_db 1.5] input_p1db_dbm] != -1e6}]
+} -result {-1e6 1}
+
+test p1db-fail-4 {a wide straddle says so on stderr} -body {
+    lassign [cli {*}[arguments $coarse] -max_step_db 1.5] code stdout stderr
+    list $code [lindex [split $stdout \n] 0] [string match "*further apart than 1.5 dB*" $stderr]
+} -result {0 {input_p1db_dbm = -1e6} 1}
+
+test p1db-known-7 {a sweep of 1 dB steps around compression from a small-signal level} -body {
+    set stepped [sweep stepped {-10 4 5 6 7 8}]
+    near [dict get [run $stepped -max_step_db 1.5] input_p1db_dbm] [expected {-10 4 5 6 7 8}] 0.01
+} -result ok
+
 # Command line
 
 test p1db-cli-1 {figures print as name = number} -body {

@@ -234,6 +234,19 @@ test stress-edge-2 {a sweep past the limits at its lowest level prints that leve
     list $power $binding [string match "*lies below it*" $notes]
 } -result {9 {a ds} 1}
 
+test stress-edge-3 {neither edge of a sweep gives a straddling pair of levels} -body {
+    set below [list [list 9 [dict create {a ds} 0.3]] [list 10 [dict create {a ds} 0.2]]]
+    set above [list [list 9 [dict create {a ds} -0.1]] [list 10 [dict create {a ds} -0.2]]]
+    list [lindex [stress::rating $below] 3] [lindex [stress::rating $above] 3]
+} -result {{} {}}
+
+test stress-edge-4 {levels that straddle the limits further apart than -max_step_db fail the rating} -body {
+    set wide [run $plain -max_step_db 0.5]
+    list [figure $wide rated_input_dbm] [figure $wide rated_input_nbias_dbm] \
+            [llength [lsearch -all -glob [dict get $wide lines] "*no two neighbouring levels*"]] \
+            [expr {[figure [run $plain -max_step_db 5] rated_input_dbm] != -1e6}]
+} -result {-1e6 -1e6 2 1}
+
 # The kit's overvoltage lines
 
 test stress-kit-1 {lines are counted by kind, apart from the solver's trial points} -body {
