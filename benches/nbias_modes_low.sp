@@ -16,10 +16,6 @@ rsource vs rfc 50
 
 .option klu
 
-* The off series devices' non-quasi-static states (rfmode) cut the step to femtoseconds once a
-* carrier period, which took 60% of a run at tt. A 1 pC floor on the charge error stops that.
-.option chgtol=1e-12
-
 .control
 set num_threads=1
 set wr_singlescale
