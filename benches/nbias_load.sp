@@ -1,12 +1,19 @@
-waspfourthrow nbias_load bench: vneg under one change of throw each 16 ns for 2 us, drivers as the load
+waspfourthrow nbias_load bench: vneg under one change of throw each 16 ns for 2 us, drivers and schematic arms as the load
 
-* drivers and generator
-* The core is left out: with the extracted core ngspice took more than 15 minutes at tt without
-* finishing. Its twelve gates carry about 0.4 pC of the 2 pC that a change pushes into vneg, so
-* this load is light by that much.
+* drivers, arms and generator
+* The arms are the schematic ones, with every RF port on 50 ohm and no carrier, because with the
+* extracted core ngspice took more than 15 minutes at tt without finishing. vcharge carries the
+* drivers' whole current into vneg.
 xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
 + g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4
-+ vdd vneg 0 sp4t_driver
++ vdd vneg_driver 0 sp4t_driver
+vcharge vneg_driver vneg 0
+.include arms_schematic.inc
+rport com 0 50
+rload1 rf1 0 50
+rload2 rf2 0 50
+rload3 rf3 0 50
+rload4 rf4 0 50
 xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
 xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
 vdd vdd 0 {vdd}
@@ -41,11 +48,15 @@ vshu4 shu_b4 0 pwl(0 0 {settle_time} 0 {settle_time+32n} 0 {settle_time+32n+edge
 * every node to ground keeps the solver's matrix regular. It leaks 1 pA per volt.
 .option rshunt=1e12
 
+* With the default reltol the arms' gate nodes stop the run with "timestep too small", and
+* without KLU the operating point of the drivers' interlocks is not found.
+.option reltol=1e-4 klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vneg) v(phase) g_ser1 g_ser2
+save v(vneg) v(phase) g_ser1 g_ser2 i(vcharge)
 tran 20p 2316n 0 0.2n
 meas tran vneg_start_v find v(vneg) at=0
 
@@ -56,6 +67,17 @@ meas tran mean_v avg v(vneg) from=300n to=2316n
 meas tran quiet_high max v(vneg) from=150n to=300n
 meas tran quiet_low min v(vneg) from=150n to=300n
 
+* charge into vneg in each 16 ns slot of one change
+let charge_per_change_pc = -1
+let slot = 0
+while slot < 125
+  let slot_start = 300n + slot * 16n
+  let slot_end = slot_start + 16n
+  meas tran slot_charge integ i(vcharge) from=$&slot_start to=$&slot_end
+  let charge_per_change_pc = max(charge_per_change_pc, slot_charge * 1e12)
+  let slot = slot + 1
+end
+
 let vneg_max_v = high_v
 let vneg_min_v = low_v
 let vneg_mean_v = mean_v
@@ -65,6 +87,7 @@ echo "vneg_max_v = $&vneg_max_v"
 echo "vneg_min_v = $&vneg_min_v"
 echo "vneg_mean_v = $&vneg_mean_v"
 echo "ripple_quiet_mv = $&ripple_quiet_mv"
+echo "charge_per_change_pc = $&charge_per_change_pc"
 wrdata nbias_load.dat v(vneg) v(phase) v(g_ser1) v(g_ser2)
 .endc
 .end
