@@ -1,23 +1,56 @@
-waspfourthrow nbias_load bench: vneg under one change of throw each 16 ns for 2 us, drivers and schematic arms as the load
+waspfourthrow nbias_load bench: vneg and the pump's tones under one change of throw each 16 ns for 2 us, drivers as the load
 
-* drivers, arms and generator
-* The arms are the schematic ones, with every RF port on 50 ohm and no carrier, because with the
-* extracted core ngspice took more than 15 minutes at tt without finishing. vcharge carries the
+* drivers and generator
+* The arms' gates are left out of the transient: with them ngspice stopped with "timestep too
+* small" on the arms' gate nodes at tt under every solver setting we tried. Their twelve gates
+* carry about 0.5 pC of a change, so this load is light by that much. vcharge carries the
 * drivers' whole current into vneg.
 xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
-+ g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4
++ d_ser1 d_ser2 d_ser3 d_ser4 d_shi1 d_shi2 d_shi3 d_shi4 d_sho1 d_sho2 d_sho3 d_sho4
 + vdd vneg_driver 0 sp4t_driver
 vcharge vneg_driver vneg 0
+xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
+xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
+vdd vdd 0 {vdd}
+vnbias nbias 0 {vdd}
+
+* Transfer from the drivers' rail to the RF ports, for the spur figure. The arms hang on the
+* drivers' outputs, and a unit AC source on the drivers' rail, through links of 1 TOhm in the
+* transient and 1 mOhm in the AC analysis. In the transient each arm gate is held at ground
+* through 1 ohm, because floating gates fail the operating point. The common port is taken at com without the
+* matching inductor, which is 0.25 ohm at the pump's tone.
 .include arms_schematic.inc
 rport com 0 50
 rload1 rf1 0 50
 rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
-xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
-xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
-vdd vdd 0 {vdd}
-vnbias nbias 0 {vdd}
+rlink_ser1 d_ser1 g_ser1 1e12
+rlink_ser2 d_ser2 g_ser2 1e12
+rlink_ser3 d_ser3 g_ser3 1e12
+rlink_ser4 d_ser4 g_ser4 1e12
+rlink_shi1 d_shi1 g_shi1 1e12
+rlink_shi2 d_shi2 g_shi2 1e12
+rlink_shi3 d_shi3 g_shi3 1e12
+rlink_shi4 d_shi4 g_shi4 1e12
+rlink_sho1 d_sho1 g_sho1 1e12
+rlink_sho2 d_sho2 g_sho2 1e12
+rlink_sho3 d_sho3 g_sho3 1e12
+rlink_sho4 d_sho4 g_sho4 1e12
+rhold_ser1 g_ser1 0 1
+rhold_ser2 g_ser2 0 1
+rhold_ser3 g_ser3 0 1
+rhold_ser4 g_ser4 0 1
+rhold_shi1 g_shi1 0 1
+rhold_shi2 g_shi2 0 1
+rhold_shi3 g_shi3 0 1
+rhold_shi4 g_shi4 0 1
+rhold_sho1 g_sho1 0 1
+rhold_sho2 g_sho2 0 1
+rhold_sho3 g_sho3 0 1
+rhold_sho4 g_sho4 0 1
+vtransfer transfer 0 dc {-vdd/2} ac 1
+rtransfer transfer vneg_driver 1e12
 
 * settled pump
 .ic v(vneg)={-vdd/2}
@@ -48,16 +81,15 @@ vshu4 shu_b4 0 pwl(0 0 {settle_time} 0 {settle_time+32n} 0 {settle_time+32n+edge
 * every node to ground keeps the solver's matrix regular. It leaks 1 pA per volt.
 .option rshunt=1e12
 
-* With the default reltol the arms' gate nodes stop the run with "timestep too small", and
-* without KLU the operating point of the drivers' interlocks is not found.
-.option reltol=1e-4 klu
+* With the default solver the operating point fails in every stepping method. KLU finds it.
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vneg) v(phase) g_ser1 g_ser2 i(vcharge)
-tran 20p 2316n 0 0.2n
+save v(vneg) v(phase) d_ser1 d_ser2 i(vcharge)
+tran 40p 2316n 0 0.2n
 meas tran vneg_start_v find v(vneg) at=0
 
 * 125 changes from 300 ns, and the last one's recovery
@@ -74,7 +106,9 @@ while slot < 125
   let slot_start = 300n + slot * 16n
   let slot_end = slot_start + 16n
   meas tran slot_charge integ i(vcharge) from=$&slot_start to=$&slot_end
-  let charge_per_change_pc = max(charge_per_change_pc, slot_charge * 1e12)
+  if slot_charge * 1e12 > charge_per_change_pc
+    let charge_per_change_pc = slot_charge * 1e12
+  end
   let slot = slot + 1
 end
 
@@ -88,6 +122,29 @@ echo "vneg_min_v = $&vneg_min_v"
 echo "vneg_mean_v = $&vneg_mean_v"
 echo "ripple_quiet_mv = $&ripple_quiet_mv"
 echo "charge_per_change_pc = $&charge_per_change_pc"
-wrdata nbias_load.dat v(vneg) v(phase) v(g_ser1) v(g_ser2)
+wrdata nbias_load.dat v(vneg) v(phase) v(d_ser1) v(d_ser2)
+
+* ripple record for the spurs: 2^15 points at 40 ps from 600 ns, with the pump running
+linearize v(vneg) v(phase)
+set record = $curplot
+let ripple_time = time[15000,47767]
+let ripple_vneg = v(vneg)[15000,47767]
+let ripple_phase = v(phase)[15000,47767]
+setplot new
+let time = {$record}.ripple_time
+let v(vneg) = {$record}.ripple_vneg
+let v(phase) = {$record}.ripple_phase
+setscale time
+wrdata ripple.dat v(vneg) v(phase)
+destroy all
+
+foreach link ser1 ser2 ser3 ser4 shi1 shi2 shi3 shi4 sho1 sho2 sho3 sho4
+  alter rlink_$link 1m
+  alter rhold_$link 1e12
+end
+alter rtransfer 1m
+save v(com) v(rf1) v(rf2) v(rf3) v(rf4)
+ac dec 50 0.5meg 12g
+wrdata transfer.dat mag(v(com)) mag(v(rf1)) mag(v(rf2)) mag(v(rf3)) mag(v(rf4))
 .endc
 .end

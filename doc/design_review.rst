@@ -6,7 +6,8 @@ from the kit's model files. Each fault found is listed below with the case that 
 the fix that the plan now carries and the test or run that covers it. Every covering test
 and run is built and runs in CI or as the make target named. DR16 to DR20 come from a later
 review of the plan's negative-bias mode, and DR21 to DR25 from a review of the landed switch,
-its layout and its model.
+its layout and its model. DR26 to DR33 come from a review of the negative-bias mode as built,
+and DR34 to DR38 from a review of the revised regulation plan.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +274,127 @@ what was done about each.
        The extracted netlist now has no ``Rfloat`` element.
      - ``make extracted`` (17 bodies folded, 0 ``Rfloat`` left) and
        ``tests/resistor_bodies.test``
+   * - DR26
+     - high
+     - One change of throw put 2.1 pC into vneg at tt (1.6 pC from the driver alone), so the
+       fastest sequence asked 131 uA of a pump that gave 86 uA at ss_cold.
+     - The load bench measures the drivers' charge through a 0 V source, and prints it as
+       ``charge_per_change_pc``: 1.67 pC at tt with the first-cut driver, the arms' gates
+       left out because the solver stops with them in the transient. A driver whose output
+       PMOS take their gates from the vss..vdd stages, with shifters for the NMOS gates alone,
+       reached about 1.0 pC at tt and 1.15 pC at ff_hot with the arms, but let two series
+       gates overlap at ss_cold, so it is not on main and the row stays pending
+       (``doc/failures.rst``).
+     - ``nbias_load`` at every corner (row ``charge_per_change``, at most 1.0 pC, through a
+       0 V source between the generator's vneg and the driver's vneg pin) and
+       ``driver_resistance`` at every corner (row ``driver_output_resistance``)
+   * - DR27
+     - high
+     - The skip loop overshot by the pump's current times the comparator's 17 ns over 11.4 pF,
+       about 150 mV plus a 70 mV stroke, and power-up left vneg at -1.08 V at ff_cold.
+     - A skip loop with a clocked sense amplifier (8 um2 a device), a wake comparator, a
+       ring that starts only once the comparators are biased, 1 pF flying capacitors and a 64 pF
+       reservoir was built as a first cut. It held vneg from -0.552 to -0.624 V under the
+       fastest sequence at tt, but settled at -0.499 V at ss_cold, overshot by up to 23.1 mV,
+       and made the operating points of the ``sparam`` and ``model`` decks fail at three
+       corners with ``nbias`` low, so it is not on main and the rows stay pending
+       (``doc/failures.rst``).
+     - ``nbias_startup`` at every corner (row ``nbias_vneg``) and ``nbias_load``. The rows
+       for vneg after power-up and for the overshoot stand in the pending list until a loop
+       that meets them is on main
+   * - DR28
+     - high
+     - CI took 276 CPU-minutes, and ``nbias_startup``, ``nbias_load`` and the spur bench
+       stopped with "timestep too small" at ff_hot or tt.
+     - Each deck keeps the solver setting it needs with its reason: ``chgtol=1e-12`` in
+       ``nbias_switching`` and ``nbias_modes`` (ff_hot from 1378 to 297 s) and KLU in
+       ``nbias_load``. With the loop on main the start-up and load benches still stop with
+       "timestep too small" at some corners, as listed in ``signoff/pending``.
+     - The run time of ``.ci/run`` on a clean clone, by bench, in the README (row ``ci_time``
+       of the pending list until both figures are met)
+   * - DR29
+     - medium
+     - The spur record of 1.31 us held no burst of the pump, so the row could not be decided.
+     - The spur record is the one that ``nbias_load`` takes under the fastest sequence, where
+       the pump runs most of the time, and ``scripts/spurs.tcl`` fails a record whose pump
+       edges do not span its middle half.
+     - ``nbias_load`` at every corner (row ``nbias_spurs``) and ``tests/spurs.test`` (a record
+       whose only edges lie in its first tenth)
+   * - DR30
+     - medium
+     - ``nbias_load`` left out the arms, whose gates carry a quarter of each change's charge.
+     - The schematic arms are in ``nbias_load`` with their RF ports on 50 ohm and no carrier.
+     - ``nbias_load`` at every corner
+   * - DR31
+     - medium
+     - P1dB at ss_hot (12.9 dBm) and the rated input (12.2 dBm) of the mode are bound by the
+       bulk bodies, and their attempts only moved vneg.
+     - One attempt aimed at each cause: a 0.3 nH matching inductor and no inductor for the
+       step-up at ``com`` (12.2 and 12.3 dBm), and 56 um series devices for less n+ junction on
+       ``com`` (12.2 dBm). Both rows carry ``out_of_reach`` with three attempts and the analysis
+       in ``doc/negative_bias.rst``. The selected series device's gate-body crossing of 1.6 V
+       in the specified mode was run (2.5 dBm at tt, -0.6 dBm at ff_cold) and is printed in the
+       datasheet's absolute maximum ratings.
+     - ``p1db_nbias_schematic`` and ``stress`` at every corner, and ``make gate-body``
+   * - DR32
+     - low
+     - The model's gate, one RC fitted to the 10% to 90% slope, settled 0.7 ns late at ss_cold
+       behind the shifters' delay.
+     - Each gate's time constant is the first moment of its response to the driver's output
+       pin, and the logic bench's gate delay is taken from the control input, so the model
+       carries the driver's delay. The settling deck gets ``rshunt`` only where a stuck
+       driver needs it. ``scripts/model_fit.tcl`` stays at 1,312 lines: we did not shorten it.
+     - ``model`` at every corner (row ``model_settling``) and ``tests/model_fit.test``
+   * - DR33
+     - medium
+     - A planted driver fault stopped the model bench with an error, which is not a failure,
+       so no planted fault moved a figure of the model.
+     - A gate that never reaches its level is a measured disagreement: the model bench prints
+       ``gate_level_error_mv`` (row ``model_gate_levels``, at most 50 mV), and the fault of
+       throw 3's series pull-down is aimed at it again.
+     - The faults check of ``signoff run`` (``driver_ser3_pulldown_pmos_model``)
+   * - DR34
+     - high
+     - At 1.08 V a 25 pF reservoir, a 1.0 pC step and the comparator's 10 mV of offset at
+       3 sigma on vneg reach -0.49 V, and a MOS capacitor at vneg over the substrate is in
+       depletion.
+     - Not built on main. The first cut of the loop (DR27) had a reservoir of 64 pF (the
+       MIM and 5,000 um2 of lv PMOS with the gate at vneg in an n-well at vss) and a sense pair
+       of 8 um2 a device, and held three mismatch samples at tt within -0.569 to -0.581 V.
+     - ``nbias_load`` and ``nbias_startup`` at every corner. The row of ``nbias_vneg`` over
+       the mismatch samples stands in the pending list until the loop is on main
+   * - DR35
+     - high
+     - A loop with 2 pF flying capacitors moves vneg by 34 mV a stroke at ff_cold.
+     - Not built on main. The first cut of the loop stroked 6 to 9 mV from 1 pF flying
+       capacitors into 64 pF, and its overshoot after the first change following 2 us of rest
+       read 10.2 to 23.1 mV over the corners.
+     - The overshoot row stands in the pending list until the loop is on main
+   * - DR36
+     - high
+     - A two-step pull-down cannot bring a change to 1.0 pC, and its first device conducts
+       from vss into every output held at vneg.
+     - The interlocked driver was built as a first cut with the output PMOS gates from
+       the vss..vdd stages. It did not reach 1.0 pC at ff_hot (1.15 pC) and let two series
+       gates overlap at ss_cold, so it is not on main (``doc/failures.rst``).
+     - ``nbias_load`` (row ``charge_per_change``)
+   * - DR37
+     - medium
+     - With every cure the run times still summed to about 138 CPU-minutes, and
+       ``nbias_modes`` at ss_cold alone took 736 s.
+     - P1dB and stress sweeps search 1 dB steps around compression or the rating from a
+       small-signal level, ``nbias_modes`` runs as two decks, the solver stall of
+       ``nbias_switching`` is gone, and the spur bench and its second copy of the core are
+       gone: the spurs come from the load bench's record. The README gives each bench's
+       time from the clean clone's CI run.
+     - The run time of ``.ci/run`` on a clean clone, by bench, in the README
+   * - DR38
+     - medium
+     - A spur record started just above the trip holds one burst in its window's tail, and
+       the script accepted a record with a single pump edge.
+     - The record is taken under the fastest sequence, and ``scripts/spurs.tcl`` fails a record
+       whose pump edges do not span its middle half.
+     - ``nbias_load`` at every corner (row ``nbias_spurs``) and ``tests/spurs.test``
 
 One statement of the plan was found loose while building the logic. A torn ``sel`` code can
 turn the shunts of a third throw off for up to two clock edges, not one, because the torn

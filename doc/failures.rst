@@ -306,10 +306,20 @@ Stiff junctions of the isolated wells
 
 Model settling with the level-shifted drivers
   Symptom: ``model_settling`` read 0.7 ns at ss_cold and 0.4 ns at ss_hot and ff_hot in the CI
-  run, against at most 0.5, where it had read 0 to 50 ps with the earlier drivers. Cause: the
-  model's gate is one RC fitted to the 10% to 90% slope of the gate's step through the driver,
-  and the shifters bend the start of that step. Not fixed: the row stays pending. Run: ``model``
-  at every corner in the CI run of b3745cb.
+  run of b3745cb, against at most 0.5, where it had read 0 to 50 ps with the earlier drivers.
+  Cause: the model's gate was one RC fitted to the 10% to 90% slope of the gate's step through
+  the driver, and the shifters bend the start of that step. Fix: each gate's time constant is
+  the first moment (Elmore delay) of its response to a step at the driver's output pin, so the
+  RC carries the start of the edge as well as its slope, and the logic bench takes each arm's
+  delay from the control input. Run: ``model`` at every corner before and after, which now settles within 0 to 0.1 ns
+  of the transistors (``model_settling``).
+
+Global rshunt in the model bench
+  Symptom: with ``.option rshunt=1e12`` in every deck of the model bench, the operating point of
+  the admittance deck latched the pump with vneg at -21 mV and the model's isolation disagreed
+  with the extraction by 1.4 dB. Cause: with the 1 TOhm shunts the operating-point search settled
+  in a latched state of the generator instead of its idle one. Fix: only the settling deck, whose stuck-driver fault needs it, carries the option.
+  Run: ``model`` at tt, before and after the change.
 
 A planted driver fault that stopped the model bench
   Symptom: the faults check found no failure of ``model_insertion_loss`` for the pMOS pull-down
@@ -332,3 +342,61 @@ Comparator tail below vss
   tail and its n-well drifted to -0.13 V. Cause: the tail floated once its bias was cut. Fix: a
   clamp holds the tail at vss while ``nbias`` is low. Run: scratch transients of the oscillator
   at ff_cold and ss_hot.
+
+Interlocked driver that let two series gates overlap
+  Symptom: a driver in which each output PMOS takes its gate from a vss..vdd NAND stage and
+  only the output NMOS gates swing on vneg brought a change of throw to about 1.0 pC at tt and
+  1.15 pC at ff_hot with the schematic arms (a copy of the load deck with vneg held by a
+  source), but ``switching`` at ss_cold found five intervals with two series gates on, and the
+  model bench's operating point failed at ss_cold. Cause: not traced. The driver's delay rose from
+  1.48 to 3.65 ns at ss_cold, most of it in the sense and release path ahead of each output
+  PMOS. Not fixed: the
+  driver on main is the first cut, and ``charge_per_change`` stays pending. Run: ``switching``
+  and ``model`` at ss_cold, ``driver_resistance`` at tt, ss_cold and ss_hot.
+
+Load bench with the arms in its transient
+  Symptom: ``nbias_load`` with the schematic arms on the drivers' outputs stopped with "timestep
+  too small" on an arm gate node or ``com`` at tt under ``chgtol=1e-12``, with ``trtol=1``,
+  with ``reltol=1e-4``, and with ``gmin=1e-11``, and ran past 30 minutes with ``reltol=1e-4``
+  alone. Cause: not traced beyond the nodes that the solver names, the arms' rfmode=1 gate
+  networks switching under a rail that moves. Fix, in part: the arms sit on the drivers'
+  outputs through 1 TOhm links in the transient and 1 mOhm in the AC analysis, so they give
+  the spur transfer but leave out the 0.5 pC of their gates from the load. Run: copies of
+  ``nbias_load`` at tt, one setting each.
+
+Operating point of the load bench with the arms on links
+  Symptom: with the arms on the drivers' outputs through 1 TOhm links, ``nbias_load`` failed its
+  transient operating point in every stepping method at tt, ss_cold and ff_hot, first with the
+  arms' gates floating and then with each held at ground through 1 ohm. Fix: ``.option klu``,
+  with which the operating point is found. Run: ``nbias_load`` at tt with and without the
+  option.
+
+Operating points of the specified mode with the sensed loop
+  Symptom: with the first cut of the sensed loop (clocked sense amplifier, 1 pF flying
+  capacitors, 64 pF reservoir) in place, the operating point with ``nbias`` low failed in every
+  stepping method on an isolated well of the drivers or the pump: ``sparam`` at tt and ff_hot
+  and ``model`` at three corners stopped, and ``iip3`` at ss_cold. A ``.nodeset`` of vneg at
+  ground mended the model at ss_cold alone, and KLU with it mended ``sparam`` at every corner
+  but moved the model's failure to other corners. Cause: the wells' junctions carry almost no
+  current, so the search has little to hold the nodes of the larger generator by. Not fixed:
+  the specified rows must hold, so the loop on main is the earlier one, and the sensed loop
+  waits for operating points that solve at every corner. Run: ``make signoff`` on the working
+  tree with the sensed loop, and ``model`` and ``sparam`` at every corner with each remedy.
+
+Kickback of the loop's sense amplifier
+  Symptom: vneg settled at -0.499 V at ss_cold, above its window, and the overshoot after a
+  change of throw read 22.5 mV at tt against at most 20. Cause: on each ring cycle the sense
+  amplifier's input pair kicks the divider's tap by about 50 mV, and the tap recovers only over
+  the divider's time constant of about 0.6 us, so bursts stop early and the wake comparator
+  waits for the tap. Not fixed: a preamplifier between the tap and the latch, a dummy that
+  cancels the kick, or a tap of lower impedance are the next steps. Run: ``nbias_startup`` at
+  every corner in ``make signoff`` on the working tree with the sensed loop.
+
+Step collapse of the switched-off series device
+  Symptom: ``nbias_switching`` at ff_hot took 23 minutes on one thread, with the step falling
+  to about 1 fs once per carrier period from 70 ns on. Cause: the non-quasi-static internal
+  states (the kit's rfmode=1) of the series device that has just turned off. ``reltol=1e-4``
+  did not finish in 16.7 minutes and ``trtol=1`` was slower. Fix: ``.option chgtol=1e-12`` in
+  ``nbias_switching`` and ``nbias_modes``, which took ff_hot to 297 s and changed no figure at
+  tt. Run: ``nbias_switching`` at tt and ff_hot with each setting.
+
