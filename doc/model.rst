@@ -475,8 +475,12 @@ loss. These runs had the drivers of twelve lv inverters. With the level-shifted 
 negative-bias mode, the CI run of commit b3745cb gave the same loss and isolation within 0.01 dB
 and a largest singular value of 0.975 to 0.990, but the model settled 0.05 to 0.7 ns later than
 the transistors (2.95 against 3.65 ns at ss_cold, 1.85 against 1.9 ns at tt). Its gate time
-constant is fitted to the 10% to 90% slope of an edge that now starts after the shifters' delay
-and rises more slowly at first, so the row ``model_settling`` stays open. The settling times resolve to 50 ps, the step between the carrier periods that the
+constant was fitted to the 10% to 90% slope of an edge that starts after the shifters' delay
+and rises more slowly at first. Each gate's time constant is now the first moment (Elmore
+delay) of its response to a step at the driver's output pin, and the logic bench takes each
+arm's delay from the control input. On commit d4cdfa6 the model settles within 0 to 0.1 ns of
+the transistors over the corners, and its gates' final levels agree within 0.1 to 22.3 mV
+(row ``model_gate_levels``, at most 50 mV), from ``model`` at every corner. The settling times resolve to 50 ps, the step between the carrier periods that the
 measure starts. Before the model was made passive, its loss at 10 GHz agreed with the
 extraction to 0.0002 dB at every corner (commit 6dfd239), and its isolation and settling were
 not compared. A first passive fit that dropped the series device's negative branch, with no body

@@ -346,6 +346,121 @@ flying capacitors -0.510 to -0.739 V at tt (scratch copies of ``nbias_load``), s
 reservoir alone does not close the window. A smaller pump step with a faster comparator, and
 drivers that take less charge per change, are the next steps.
 
+``nbias_load`` now measures the charge that the drivers put into vneg through a 0 V source
+between the generator's vneg and the drivers' rail, integrated over each 16 ns slot, and prints
+the worst slot as ``charge_per_change_pc``. The arms sit on the drivers' outputs through 1 TOhm
+links in the transient, each gate held at ground through 1 ohm, and through 1 mOhm links in the
+AC analysis that gives the spur transfer. With the arms' gates in the transient the solver
+stopped at tt under every setting we tried, so their 0.5 pC is left out of the figure. KLU finds
+the operating point that the default solver misses. On commit d4cdfa6 (``signoff sim
+signoff/waspfourthrow.toml nbias_load`` at every corner) only ss_hot ran through: vneg from
+-0.408 to -0.673 V and 1.52 pC a change. tt, ss_cold, ff_hot and ff_cold stop with "timestep
+too small" on an isolated well of the drivers or the pump between 0.5 and 1.0 us.
+
+We built two first cuts beside this, each in its own commit, and kept neither on main.
+
+A driver in which each output PMOS takes its gate from a vss..vdd NAND stage, with shifters
+that drive only the 20 um output NMOS, brought a change to about 1.0 pC at tt and 1.15 pC at
+ff_hot with the schematic arms (a copy of the load deck with vneg held by a source) and kept
+442 ohm at ss_cold. It let two series gates overlap at ss_cold in ``switching`` (five
+intervals), and its delay rose from 1.48 to 3.65 ns at ss_cold (commit 0fd9df1).
+
+A sensed loop (commit f4db940) has a sense amplifier with an 8 um2 input pair, clocked by the
+ring, that decides each stroke, a wake comparator that starts the ring, a ready capacitor that
+holds the ring until the comparators are biased, 1 pF flying capacitors and a 64 pF reservoir
+(the MIM and five 250 by 4 um lv PMOS with their gates at vneg in an n-well at vss). A stroke
+moves vneg by 6 to 9 mV. ``make signoff`` on the working tree with this loop and the first-cut
+driver gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+     - Limit
+   * - vneg settled after ``nbias`` rises (V)
+     - -0.569
+     - -0.499
+     - -0.503
+     - -0.662
+     - -0.639
+     - -0.7 to -0.5
+   * - vneg after power-up (V)
+     - -0.578
+     - -0.510
+     - -0.513
+     - -0.670
+     - -0.658
+     - -0.7 to -0.5
+   * - overshoot after a change that follows a rest (mV)
+     - 22.5
+     - 20.7
+     - 23.1
+     - 10.2
+     - 20.1
+     - at most 20
+   * - step of one change of throw (mV)
+     - 22.9
+     - 19.7
+     - 21.1
+     -
+     - 26.2
+     -
+   * - vneg under one change each 16 ns (V)
+     - -0.552 to -0.624
+     - stops
+     - -0.472 to -0.539
+     - -0.576 to -0.696
+     - stops
+     - -0.7 to -0.5
+   * - largest pump tone at a port (dBm)
+     - -91.9
+     - stops
+     - -93.3
+     - -89.5
+     - stops
+     - at most -80
+
+Three mismatch samples at tt settled at -0.569, -0.570 and -0.581 V, and the mode drew
+13.6 uA with the clock stopped at tt. The loop holds the window far better than the one on main,
+but the sense amplifier's kickback on the divider's tap (about 50 mV a cycle, recovering over
+about 0.6 us) leaves vneg 20 to 40 mV above -vdd/2 at the slow corners. Its larger generator
+also made the operating points of ``sparam`` and ``model`` fail with ``nbias`` low at three
+corners, which no specified row may do.
+
+The window's sum for that loop, at each supply end, from the table and the pair's mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 1.08 V, room above -0.54 V
+     - 1.32 V, room below -0.66 V
+   * - change step or overshoot
+     - 19.7 mV (ss_cold)
+     - 20.1 mV (ff_cold)
+   * - stroke
+     - 0 (strokes move vneg down)
+     - 9 mV
+   * - comparator offset at 3 sigma, on vneg
+     - about 5 mV (estimated from the pair)
+     - about 5 mV
+   * - divider tolerance
+     - about 2 mV (estimated, not run)
+     - about 2 mV
+   * - settling error of the loop
+     - 41 mV (ss_cold)
+     - 0 (it settles above -0.66 V)
+   * - sum, against 40 mV
+     - about 68 mV
+     - about 36 mV
+
+The low supply end does not fit, and the settling error from the kickback is the term to remove.
+
 Settling and mode changes
 -------------------------
 
@@ -406,16 +521,15 @@ takes hold.
 Spurs
 -----
 
-``nbias_spurs`` takes the ripple of vneg from the generator with the drivers as its load (the
-core, which adds about 0.7 pF to the 11.4 pF reservoir through the drivers, is left out of this
-circuit) over 1.31 us sampled each 40 ps, and the AC transfer from vneg to every RF port from a
-second copy of the core and drivers with a unit AC source on their rail at -vdd/2. The script
-takes a Hann-windowed spectrum of the ripple, multiplies each line by the interpolated transfer
-and prints the largest tone into 50 ohm up to 12 GHz. The transfer peaks near 1.4 GHz at
-5.1e-3 to ``rfc`` and ``rf1``, through the off shunts' gate capacitance, and is about 2e-4 to
-the other throws. At tt the first run read -121.8 dBm, but its record held no burst of the
-pump, only the slow decay between bursts, and the skip loop at rest bursts once every few
-microseconds. The script now fails a record without a pump edge, and the row stays pending.
+The spurs come from the load bench's record, taken under the fastest sequence, where the pump
+runs most of the time: 2^15 points at 40 ps from 600 ns. The AC transfer from the drivers' rail
+to every RF port is taken after the transient on the same deck, with the arms linked to the
+drivers and a unit source on the rail (the common port at ``com``, without the matching
+inductor). The script takes a Hann-windowed spectrum of the ripple, multiplies each line by the
+interpolated transfer and prints the largest tone into 50 ohm up to 12 GHz, and it fails a
+record whose pump edges do not span its middle half. On commit d4cdfa6 the only corner that runs
+through, ss_hot, reads -80.9 dBm at ``rfc``, the sequence's own 62.6 MHz from 21 mV of ripple,
+within -80 dBm by 0.9 dB. The separate spur bench and its second copy of the core are gone.
 
 Planted fault
 -------------

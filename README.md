@@ -105,20 +105,23 @@ Rows not met stand in `signoff/pending` with their figures and attempts.
 | bias oscillator, free-running | at least 40 MHz | 63.8 MHz, ss_hot | yes |
 | pump into -0.5 V at 40 MHz | at least 40 uA | 85.9 uA, ss_cold | yes |
 | driver output resistance, `nbias` low | at most 500 ohm | 413 ohm, ss_hot | yes |
-| input P1dB at 5 GHz, schematic arms | at least 14 dBm | 12.9 dBm, ss_hot | no |
+| input P1dB at 5 GHz, schematic arms | at least 14 dBm | 12.9 dBm, ss_hot | no, out of reach |
 | input P1dB at 5 GHz, extracted core, tt | at least 14 dBm | 14.3 dBm | yes |
-| rated input power at 5 GHz | at least 13 dBm | 12.2 dBm, ss_hot | no |
+| rated input power at 5 GHz | at least 13 dBm | 12.2 dBm, ss_hot | no, out of reach |
 | rated input power with `nbias` low | (printed) | 13.2 dBm, ss_cold | |
 | vneg within 10% after `nbias` rises, after power-up | at most 5 us | 0.091 us and 0.175 us; ff_hot not measured | no |
 | vneg settled | -0.7 to -0.5 V | -0.746 V, ff_cold | no |
 | supply current, clock stopped, tt | at most 20 uA | 5.6 uA | yes |
 | select and enable settling | at most 25 ns | 18.8 ns, ss_cold | yes |
 | wrong routes in `nbias_switching` and `nbias_modes` | 0 | 0 | yes |
-| vneg under one change each 16 ns | -0.7 to -0.5 V | -0.409 V at ss_cold; tt not measured | no |
-| pump's tones at the RF ports | at most -80 dBm | no record with a burst yet | no |
+| vneg under one change each 16 ns | -0.7 to -0.5 V | -0.408 V at ss_hot; the other corners stop | no |
+| charge into vneg per change of throw, drivers alone | at most 1.0 pC | 1.52 pC at ss_hot; the other corners stop | no |
+| pump's tones at the RF ports | at most -80 dBm | -80.9 dBm at ss_hot; the other corners stop | no |
 
 The power that may be applied, the lower of P1dB and rated power, rises from 9.2 dBm (ff_hot,
-where compression binds) to 12.2 dBm (ss_hot, where the devices bind).
+where compression binds) to 12.2 dBm (ss_hot, where the devices bind). The load and spur rows
+are from `nbias_load` on commit d4cdfa6. A sensed loop and an interlocked driver were built as
+first cuts and kept off main; their figures are in `doc/negative_bias.rst`.
 
 The datasheet is `doc/datasheet.rst`. What changed from the thesis's triple-well devices, and
 what it costs in P1dB, is in `doc/bulk_bodies.rst`.
