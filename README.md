@@ -254,39 +254,37 @@ from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed i
 
 ## Bench run times
 
-Wall time of one run of each bench in the CI run of a clean clone of commit b3745cb, with up to
-eight runs in parallel on eight cores and one ngspice thread a run. The whole of `.ci/run` took
-42.7 minutes and 243.6 CPU-minutes, over the 30 minutes aimed at on eight cores, and a machine
-with two cores would need over 120 minutes (an estimate from the CPU time, not run). That
-stands open in `signoff/pending`. The level-shifted driver and the generator, which every deck
-now carries, made the specified benches 1.3 to 5 times slower than in the run of commit
-053546b (p1db_schematic 64 to 71 s then).
+Wall time of one run of each bench in the CI run of a clean clone of commit d4318bf with an
+empty HOME, with up to eight runs in parallel on eight cores and one ngspice thread a run. The
+whole of `.ci/run` took 28.9 minutes and 175 CPU-minutes (user and system time of the run and
+its children), exit 0 with `SIGNOFF OPEN`. That is within the 30 minutes aimed at on eight
+cores and over the 150 CPU-minutes that a machine of two cores needs for CI's 120 minutes, and
+`function` took 14.1 minutes, over the 12 minutes a run. Both stand open in `signoff/pending`.
+The times are read from the run folders, so runs that shared the cores read slower than alone
+(`switching` took 211 to 245 s in the run of commit b3745cb).
 
-| bench | one run | runs in CI |
-|---|---|---|
-| sparam | 3 to 4 s | 5 corners, and 5 more for each planted driver fault |
-| core_sparam | about 1 s | 5 corners |
-| p1db_schematic | 202 to 242 s | 5 corners |
-| p1db | 214 s | tt |
-| iip3 | 33 to 39 s | 5 corners |
-| switching | 211 to 245 s | 5 corners and 5 mismatch samples |
-| function, routed sequencer | 608 s | tt |
-| idle | 30 s | tt |
-| model | 28 to 37 s | 5 corners |
-| logic | 2 s | once, and once more for the planted logic fault |
-| flow | 49 s in make, read by the bench in under 2 s | once |
-| DRC, LVS and extraction of the core | 7 s, 2 s and 2 s | once, and LVS again for the planted layout fault |
-| bias_osc, bias_pump, driver_resistance | 14 to 19 s, 9 to 10 s, 11 to 12 s | 5 corners each, bias_pump 5 more for the planted pump fault |
-| p1db_nbias_schematic | 255 to 292 s | 5 corners |
-| p1db_nbias | 262 s | tt |
-| stress | 260 to 337 s | 5 corners |
-| nbias_startup | 11 to 13 s | 5 corners |
-| nbias_idle | 87 s | tt |
-| nbias_load | 17 to 74 s | 5 corners |
-| nbias_switching | 236 to 1378 s (ff_hot) | 5 corners |
-| nbias_modes | 686 and 736 s | tt and ss_cold |
-| nbias_spurs | 187 to 503 s | 5 corners |
-| tcltest suite, with a fresh model fit at tt | not timed separately in this run | once |
+| bench | one run | runs in CI | CPU-minutes |
+|---|---|---|---|
+| sparam | 5 to 7 s | 5 corners, and more for the planted driver fault | 0.5 |
+| p1db_schematic | 45 to 88 s | 5 corners | 5.2 |
+| p1db | 47 s | tt | 0.8 |
+| iip3 | 44 to 62 s | 5 corners | 4.7 |
+| switching | 308 to 332 s | 5 corners and 5 mismatch samples | 52.9 |
+| function, routed sequencer | 846 s | tt | 14.1 |
+| idle | 43 s | tt | 0.7 |
+| model | 51 to 182 s | 5 corners, and again for the planted driver fault | 7.9 |
+| logic | 3 s | once, and once more for the planted logic fault | 0.1 |
+| bias_osc, bias_pump, driver_resistance | 28 to 33 s, 14 to 16 s, 17 to 24 s | 5 corners each | 5.4 |
+| p1db_nbias_schematic | 63 to 112 s | 5 corners | 6.9 |
+| p1db_nbias | 49 s | tt | 0.8 |
+| stress | 112 to 148 s | 5 corners | 10.8 |
+| nbias_startup | 16 to 22 s | 5 corners | 1.5 |
+| nbias_idle | 111 s | tt | 1.8 |
+| nbias_load, with the spur record | 26 to 123 s (four corners stop early) | 5 corners | 4.8 |
+| nbias_switching | 313 to 374 s | 5 corners | 28.2 |
+| nbias_modes | 285 and 297 s | tt and ss_cold | 9.7 |
+| nbias_modes_low | 158 and 189 s | tt and ss_cold | 5.8 |
+| builds, flow, tcltest, layout and the planted faults | the rest of the run | once | about 12 |
 
 `switching` runs at a 2.5 GHz carrier with a 10 ps step, where it ran at 10 GHz with a 2.5 ps
 step before. At ss_cold and tt its settling came out within one carrier period (0.4 ns) of the
