@@ -279,8 +279,9 @@ what was done about each.
      - One change of throw put 2.1 pC into vneg at tt (1.6 pC from the driver alone), so the
        fastest sequence asked 131 uA of a pump that gave 86 uA at ss_cold.
      - The load bench measures the drivers' charge through a 0 V source, and prints it as
-       ``charge_per_change_pc``: 1.67 pC at tt with the first-cut driver, the arms' gates
-       left out because the solver stops with them in the transient. A driver whose output
+       ``charge_per_change_pc``: 1.52 pC at ss_hot with the first-cut driver on commit
+       d4cdfa6, where the other corners stop, the arms' gates left out because the solver
+       stops with them in the transient. A driver whose output
        PMOS take their gates from the vss..vdd stages, with shifters for the NMOS gates alone,
        reached about 1.0 pC at tt and 1.15 pC at ff_hot with the arms, but let two series
        gates overlap at ss_cold, so it is not on main and the row stays pending
