@@ -17,8 +17,8 @@ vnbias nbias 0 {vdd}
 * Transfer from the drivers' rail to the RF ports, for the spur figure. The arms hang on the
 * drivers' outputs, and a unit AC source on the drivers' rail, through links of 1 TOhm in the
 * transient and 1 mOhm in the AC analysis. In the transient each arm gate is held at ground
-* through 1 ohm, because floating gates fail the operating point. The common port is taken at com without the
-* matching inductor, which is 0.25 ohm at the pump's tone.
+* through 1 ohm, because floating gates fail the operating point. The common port is taken at
+* com without the matching inductor, which is 0.25 ohm at the pump's tone.
 .include arms_schematic.inc
 rport com 0 50
 rload1 rf1 0 50

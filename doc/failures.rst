@@ -400,3 +400,17 @@ Step collapse of the switched-off series device
   ``nbias_switching`` and ``nbias_modes``, which took ff_hot to 297 s and changed no figure at
   tt. Run: ``nbias_switching`` at tt and ff_hot with each setting.
 
+
+Stale model parameters after the gate fit changed
+  Symptom: the first clean-clone CI run of this change stopped in the tcltest suite, where
+  ``parameters-fresh`` found ``model/parameters_tt.txt`` out of step with a fresh fit at tt.
+  Cause: the first-moment gate fit changes the gate time constants, and the committed file
+  was not regenerated with it. Fix: ``make model-parameters``, committed with the fit. Run:
+  ``.ci/run`` on clean clones of d4cdfa6 (failed) and d4318bf (passed).
+
+Attempts of the out-of-reach rows given as text
+  Symptom: in the CI run of d4318bf, sign-off printed ``p1db_nbias_schematic`` and
+  ``rated_input_nbias`` as errors, "there is no file" for each attempt. Cause: ``out_of_reach``
+  takes the paths of the attempts' records, and the configuration held their descriptions.
+  Fix: each attempt is a record under ``signoff/attempts/``. Both rows stay in the pending list.
+  Run: the CI run of d4318bf; the fix has not been through CI.
