@@ -1,12 +1,9 @@
-waspfourthrow nbias_load bench: vneg and the pump's tones under one change of throw each 16 ns for 2 us, drivers as the load
+waspfourthrow nbias_load bench: vneg and the pump's tones under one change of throw each 16 ns for 2 us, drivers and arms as the load
 
-* drivers and generator
-* The arms' gates are left out of the transient: with them ngspice stopped with "timestep too
-* small" on the arms' gate nodes at tt under every solver setting we tried. Their twelve gates
-* carry about 0.5 pC of a change, so this load is light by that much. vcharge carries the
-* drivers' whole current into vneg.
+* drivers, arms and generator
+* vcharge carries the drivers' whole current into vneg, the arms' gates included.
 xdriver ser_b1 ser_b2 ser_b3 ser_b4 shu_b1 shu_b2 shu_b3 shu_b4
-+ d_ser1 d_ser2 d_ser3 d_ser4 d_shi1 d_shi2 d_shi3 d_shi4 d_sho1 d_sho2 d_sho3 d_sho4
++ g_ser1 g_ser2 g_ser3 g_ser4 g_shi1 g_shi2 g_shi3 g_shi4 g_sho1 g_sho2 g_sho3 g_sho4
 + vdd vneg_driver 0 sp4t_driver
 vcharge vneg_driver vneg 0
 xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
@@ -14,41 +11,19 @@ xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
 vdd vdd 0 {vdd}
 vnbias nbias 0 {vdd}
 
-* Transfer from the drivers' rail to the RF ports, for the spur figure. The arms hang on the
-* drivers' outputs, and a unit AC source on the drivers' rail, through links of 1 TOhm in the
-* transient and 1 mOhm in the AC analysis. In the transient each arm gate is held at ground
-* through 1 ohm, because floating gates fail the operating point. The common port is taken at
-* com without the matching inductor, which is 0.25 ohm at the pump's tone.
-.include arms_schematic.inc
+* The arms are the schematic cells on rfmode=0, the kit's card without the RF gate resistance
+* and substrate network, whose internal nodes made the operating point singular and stopped
+* the transient on com. The RF ports are on 50 ohm with no carrier. The common port is taken
+* at com without the matching inductor, which is 0.25 ohm at the pump's tone.
+.include ../build/benches/arms_gates.inc
 rport com 0 50
 rload1 rf1 0 50
 rload2 rf2 0 50
 rload3 rf3 0 50
 rload4 rf4 0 50
-rlink_ser1 d_ser1 g_ser1 1e12
-rlink_ser2 d_ser2 g_ser2 1e12
-rlink_ser3 d_ser3 g_ser3 1e12
-rlink_ser4 d_ser4 g_ser4 1e12
-rlink_shi1 d_shi1 g_shi1 1e12
-rlink_shi2 d_shi2 g_shi2 1e12
-rlink_shi3 d_shi3 g_shi3 1e12
-rlink_shi4 d_shi4 g_shi4 1e12
-rlink_sho1 d_sho1 g_sho1 1e12
-rlink_sho2 d_sho2 g_sho2 1e12
-rlink_sho3 d_sho3 g_sho3 1e12
-rlink_sho4 d_sho4 g_sho4 1e12
-rhold_ser1 g_ser1 0 1
-rhold_ser2 g_ser2 0 1
-rhold_ser3 g_ser3 0 1
-rhold_ser4 g_ser4 0 1
-rhold_shi1 g_shi1 0 1
-rhold_shi2 g_shi2 0 1
-rhold_shi3 g_shi3 0 1
-rhold_shi4 g_shi4 0 1
-rhold_sho1 g_sho1 0 1
-rhold_sho2 g_sho2 0 1
-rhold_sho3 g_sho3 0 1
-rhold_sho4 g_sho4 0 1
+
+* unit AC source on the drivers' rail for the transfer to the ports, linked in the AC
+* analysis only
 vtransfer transfer 0 dc {-vdd/2} ac 1
 rtransfer transfer vneg_driver 1e12
 
@@ -77,19 +52,24 @@ vshu3 shu_b3 0 pwl(0 0 {settle_time} 0 {settle_time+16n} 0 {settle_time+16n+edge
 vshu4 shu_b4 0 pwl(0 0 {settle_time} 0 {settle_time+32n} 0 {settle_time+32n+edge} {vdd} {settle_time+52n} {vdd}
 + {settle_time+52n+edge} 0 {settle_time+64n} 0) r={settle_time}
 
-* At the cold corners the isolated wells' junctions carry almost no current, and 1 TOhm from
-* every node to ground keeps the solver's matrix regular. It leaks 1 pA per volt.
-.option rshunt=1e12
+* The isolated wells' junctions carry almost no current, and 1 GOhm from every node to ground
+* keeps the solver's matrix regular. It leaks 1 nA per volt, and next to none at the divider's
+* tap, which sits at vss.
+.option rshunt=1e9
 
 * With the default solver the operating point fails in every stepping method. KLU finds it.
 .option klu
+
+* Gear, and steps over 50 ps, stop with "timestep too small" on the drivers' isolated wells
+* at the ring's first edge after a rest.
+.option method=trap
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vneg) v(phase) d_ser1 d_ser2 i(vcharge)
-tran 40p 2316n 0 0.2n
+save v(vneg) v(phase) g_ser1 g_ser2 i(vcharge)
+tran 40p 2316n 0 50p
 meas tran vneg_start_v find v(vneg) at=0
 
 * 125 changes from 300 ns, and the last one's recovery
@@ -122,7 +102,7 @@ echo "vneg_min_v = $&vneg_min_v"
 echo "vneg_mean_v = $&vneg_mean_v"
 echo "ripple_quiet_mv = $&ripple_quiet_mv"
 echo "charge_per_change_pc = $&charge_per_change_pc"
-wrdata nbias_load.dat v(vneg) v(phase) v(d_ser1) v(d_ser2)
+wrdata nbias_load.dat v(vneg) v(phase) v(g_ser1) v(g_ser2)
 
 * ripple record for the spurs: 2^15 points at 40 ps from 600 ns, with the pump running
 linearize v(vneg) v(phase)
@@ -138,10 +118,6 @@ setscale time
 wrdata ripple.dat v(vneg) v(phase)
 destroy all
 
-foreach link ser1 ser2 ser3 ser4 shi1 shi2 shi3 shi4 sho1 sho2 sho3 sho4
-  alter rlink_$link 1m
-  alter rhold_$link 1e12
-end
 alter rtransfer 1m
 save v(com) v(rf1) v(rf2) v(rf3) v(rf4)
 ac dec 50 0.5meg 12g

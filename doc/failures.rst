@@ -414,3 +414,17 @@ Attempts of the out-of-reach rows given as text
   takes the paths of the attempts' records, and the configuration held their descriptions.
   Fix: each attempt is a record under ``signoff/attempts/``. Both rows stay in the pending list.
   Run: the CI run of d4318bf; the fix has not been through CI.
+
+Load bench stopped at the ring's first edge
+  Symptom: ``nbias_load`` stopped with "timestep too small" at tt, ss_cold, ff_hot and ff_cold,
+  each time on the first isolated-well diode in the netlist (a driver's ``dinner`` or
+  ``dinrevl``) and each time in the step where the ring's phase left 0 V after a rest. With
+  the driver's wells taken out of a copy it stopped on the pump's well instead, so the diode
+  named is only the first device of a solution that has gone astray. ``itl4=100``,
+  ``reltol=1e-4``, ``cshunt=1e-15`` and ``uic`` each failed at some corner, and ``uic`` also
+  starts vneg near 0 V because the reservoir's MOS capacitors take no initial condition.
+  Cause: not traced past the ring's edge, which a step of 0.2 ns jumps in one point. Fix:
+  steps of at most 50 ps, the trapezoidal rule (gear stopped where trap went on) and rshunt of
+  1 GOhm, with the arms on rfmode=0 so that the operating point solves. Run: copies of the
+  load deck with the interlocked driver and the sensed loop at every corner, one setting at
+  a time.
