@@ -26,6 +26,10 @@ rsource vs rfc 50
 * once a carrier period, and a run took 26 min. A 1 pC floor on the charge error stops that.
 .option chgtol=1e-12
 
+* With the 20 ps step the run at ss_cold stopped at a clock edge (130 ns) with timestep too small
+* on the bench supply's current. A 10 pA floor on current convergence carries it through.
+.option abstol=1e-11
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,12 +38,15 @@ set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xcore.xarm1.gate_ser) v(xcore.xarm2
 + v(xcore.xarm3.gate_ser) v(xcore.xarm4.gate_ser) )
 save $probes v(vneg) v(en)
 
-* The step is held at 10 ps, 40 points a carrier period, because settle.tcl reads the
-* throws' amplitude period by period.
-tran 10p $&stop_time 0 10p
+* The step is held at 20 ps, 20 points a carrier period, for settle.tcl's amplitudes period by
+* period. At tt and ss_cold the settling figures came out as with 10 ps and break-before-make
+* within 7 ps, and a longer step only adds rejected points.
+tran 20p $&stop_time 0 20p
 wrdata nbias_switching.dat $probes
 
-* vneg from the enable edge on, against its window of -0.7 to -0.5 V
+* vneg from the enable edge on, against its window of -0.7 to -0.5 V. Its peak depends on where
+* the free-running pump's strokes fall against the drivers' kicks, a phase that drifts with the
+* step: at tt it read -0.320, -0.314 and -0.300 V with 5, 10 and 20 ps.
 let half = supply / 2
 meas tran vneg_start_v find v(vneg) at=1n
 meas tran enable_s when v(en)=$&half rise=1

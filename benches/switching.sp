@@ -28,9 +28,10 @@ set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xcore.xarm1.gate_ser) v(xcore.xarm2
 + v(xcore.xarm3.gate_ser) v(xcore.xarm4.gate_ser) )
 save $probes
 
-* The step is held at 10 ps, 40 points a carrier period, because settle.tcl reads the
-* throws' amplitude period by period.
-tran 10p $&stop_time 0 10p
+* The step is held at 20 ps, 20 points a carrier period, for settle.tcl's amplitudes period by
+* period. At tt and ss_cold the settling figures came out as with 10 ps and break-before-make
+* within 7 ps, and a longer step only adds rejected points.
+tran 20p $&stop_time 0 20p
 wrdata switching.dat $probes
 .endc
 .end
