@@ -15,7 +15,7 @@ SEQUENCES = $(wildcard benches/*.seq)
 STIMULI = $(SEQUENCES:benches/%.seq=build/benches/%.inc) $(SEQUENCES:benches/%.seq=build/benches/%.schedule) \
 	build/benches/waspfourthrow_flat.inc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES = sparam p1db_schematic p1db idle switching function
+TYPICAL_BENCHES = sparam p1db_schematic p1db idle switching function function_continued
 
 .PHONY: all netlists typical test tcltest signoff iip3 ground crossings currents gate-body clean
 
