@@ -30,9 +30,9 @@ set probes = ( v(rf1) v(rf2) v(rf3) v(rf4) v(xcore.xarm1.gate_ser) v(xcore.xarm2
 save $probes v(vneg) v(nbias) v(sel0)
 let half = supply / 2
 
-* Power-up with nbias high, nbias falling and rising again under rf1. The step of 50 ps, 20 points a
-* carrier period, left the route figures as with 25 ps at tt and ss_cold, and each segment's
-* final level on the selected throw within 0.02 dB.
+* power-up with nbias high, nbias falling and rising again under rf1
+* The step of 50 ps, 20 points a carrier period, left the route figures as with 25 ps at tt
+* and ss_cold, and each segment's final level on the selected throw within 0.02 dB.
 tran 50p $&stop_time 0 50p
 wrdata nbias_modes.dat $probes
 meas tran vneg_start_v find v(vneg) at=0
