@@ -1,8 +1,8 @@
 waspfourthrow bias pump bench: current into -0.5 V, open-circuit vneg, tie switch under load
 
 * clock at the oscillator's minimum, 50% duty at mid-swing
-vphase phase 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
-vphase_b phase_b 0 pulse({vdd} 0 0 200p 200p 12.3n 25n)
+vphase phase 0 pulse(0 {vdd} 0 200p 200p 4.1n 8.6n)
+vphase_b phase_b 0 pulse({vdd} 0 0 200p 200p 4.1n 8.6n)
 vnbias nbias 0 {vdd}
 vrest_low rest_low 0 0
 vrest_high rest_high 0 {vdd}
@@ -28,8 +28,8 @@ save i(vload) v(vneg_open) v(vdd) v(vneg_tied)
 * Start from rest with uic, because ngspice's operating point of this cell is false: with
 * its p-wells floating on junction leakage it puts them volts below vss, and at tt it gives
 * vneg -1.6 V with about 10 mA through an on tie switch.
-* Twenty periods from 0.5 us: the open-circuit vneg has settled by then, some 7 time
-* constants of the reservoir against the pump's own output resistance.
+* Averages from 0.5 us: the open-circuit vneg has settled by then, some 7 time constants
+* of the reservoir against the pump's own output resistance.
 tran 20p 1u 0 100p uic
 meas tran load_a avg i(vload) from=500n to=1000n
 meas tran open_v avg v(vneg_open) from=900n to=1000n
