@@ -22,6 +22,10 @@ rsource rfc 0 50
 .option rshunt=1e12
 .option klu
 
+* A junction of the drivers' isolated wells stops the default truncation control with "timestep
+* too small" during a burst of the pump; trtol=1 carries the run through.
+.option trtol=1
+
 * Clock stops at 50 ns and enable falls at 2 us. Each window of 1.5 us holds several bursts of
 * the skip loop, so its average is the mode's supply current.
 .control

@@ -9,6 +9,11 @@ vdd vdd 0 {vdd}
 vnbias nbias 0 {vdd*nbias_high}
 xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
 xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
+
+* The first Newton steps of the operating point, with the generator's isolated wells on their
+* initial junction voltages, stop Sparse's pivoting at some corners; KLU solves them.
+.option klu
+
 vser1 ser_b1 0 0
 vser2 ser_b2 0 {vdd}
 vser3 ser_b3 0 {vdd}

@@ -10,6 +10,10 @@ vnbias nbias chip_ground 0
 xoscillator nbias vneg phase phase_b vdd chip_ground sp4t_bias_osc
 xpump phase phase_b nbias vneg vdd chip_ground sp4t_bias_pump
 
+* The first Newton steps of the operating point, with the generator's isolated wells on their
+* initial junction voltages, stop Sparse's pivoting at some corners and selections; KLU solves them.
+.option klu
+
 * driver inputs
 .param selected1=0 selected2=0 selected3=0 selected4=0
 vser1 ser_b1 chip_ground {vdd*(1-selected1)}

@@ -251,16 +251,16 @@ T {1u: well to vneg while vneg} 1160 400 0 0 0.2 0.2 {layer=4}
 T {is below n1; loads only the well} 1160 415 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/isolbox.sym} 1540 430 0 0 {name=Dwell1
 model=isolbox
-l=8u
-w=10u
+l=10u
+w=12u
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 370 3 0 {name=l61 sig_type=std_logic lab=well1}
 N 1540 430 1510 430 {lab=vdd}
 C {devices/lab_pin.sym} 1510 430 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 490 1 0 {name=l63 sig_type=std_logic lab=vss}
-T {10u x 8u: the transfer device} 1660 410 0 0 0.2 0.2 {layer=4}
-T {and its two well switches} 1660 425 0 0 0.2 0.2 {layer=4}
+T {12u x 10u: the transfer device,} 1660 410 0 0 0.2 0.2 {layer=4}
+T {its two well switches and two ties} 1660 425 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 640 0 0 {name=Mtransfer2
 l=0.13u
 w=10u
@@ -308,16 +308,16 @@ T {1u: well to vneg while vneg} 1160 620 0 0 0.2 0.2 {layer=4}
 T {is below n2; loads only the well} 1160 635 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/isolbox.sym} 1540 650 0 0 {name=Dwell2
 model=isolbox
-l=8u
-w=10u
+l=10u
+w=12u
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1540 590 3 0 {name=l76 sig_type=std_logic lab=well2}
 N 1540 650 1510 650 {lab=vdd}
 C {devices/lab_pin.sym} 1510 650 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 710 1 0 {name=l78 sig_type=std_logic lab=vss}
-T {10u x 8u: the transfer device} 1660 630 0 0 0.2 0.2 {layer=4}
-T {and its two well switches} 1660 645 0 0 0.2 0.2 {layer=4}
+T {12u x 10u: the transfer device,} 1660 630 0 0 0.2 0.2 {layer=4}
+T {its two well switches and two ties} 1660 645 0 0 0.2 0.2 {layer=4}
 T {reservoir} 0 800 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 40 910 0 0 {name=Creservoir
 model=cap_cmim
@@ -525,3 +525,63 @@ C {devices/lab_pin.sym} 2010 1450 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2040 1510 1 0 {name=l131 sig_type=std_logic lab=vss}
 T {12u x 10u: the shifter's nmos} 2160 1430 0 0 0.2 0.2 {layer=4}
 T {and the tie switch} 2160 1445 0 0 0.2 0.2 {layer=4}
+T {hold with nbias low} 0 1700 0 0 0.4 0.4 {}
+T {Each flying node and its p-well is tied to vneg while nbias is low, so that none of them floats on} 0 1730 0 0 0.2 0.2 {layer=4}
+T {junction leakage. In the mode tie_gate sits at vneg: Mwell1_tie then acts as Mwell1_n, and Mn1_tie as a diode into n1.} 0 1750 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 1840 0 0 {name=Mn1_tie
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 1810 3 0 {name=l132 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 180 1870 1 0 {name=l133 sig_type=std_logic lab=vneg}
+C {devices/lab_pin.sym} 140 1840 0 0 {name=l134 sig_type=std_logic lab=tie_gate}
+N 180 1840 210 1840 {lab=well1}
+C {devices/lab_pin.sym} 210 1840 2 0 {name=l135 sig_type=std_logic lab=well1}
+T {hv: tie_gate reaches vdd while} 280 1820 0 0 0.2 0.2 {layer=4}
+T {n1 is still near -vdd} 280 1835 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 1840 0 0 {name=Mwell1_tie
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 1810 3 0 {name=l136 sig_type=std_logic lab=well1}
+C {devices/lab_pin.sym} 680 1870 1 0 {name=l137 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 640 1840 0 0 {name=l138 sig_type=std_logic lab=tie_gate}
+N 680 1840 710 1840 {lab=well1}
+C {devices/lab_pin.sym} 710 1840 2 0 {name=l139 sig_type=std_logic lab=well1}
+T {as Mn1_tie} 780 1820 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 1840 0 0 {name=Mn2_tie
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 1810 3 0 {name=l140 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1180 1870 1 0 {name=l141 sig_type=std_logic lab=vneg}
+C {devices/lab_pin.sym} 1140 1840 0 0 {name=l142 sig_type=std_logic lab=tie_gate}
+N 1180 1840 1210 1840 {lab=well2}
+C {devices/lab_pin.sym} 1210 1840 2 0 {name=l143 sig_type=std_logic lab=well2}
+T {as Mn1_tie} 1280 1820 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 1840 0 0 {name=Mwell2_tie
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1810 3 0 {name=l144 sig_type=std_logic lab=well2}
+C {devices/lab_pin.sym} 1680 1870 1 0 {name=l145 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1640 1840 0 0 {name=l146 sig_type=std_logic lab=tie_gate}
+N 1680 1840 1710 1840 {lab=well2}
+C {devices/lab_pin.sym} 1710 1840 2 0 {name=l147 sig_type=std_logic lab=well2}
+T {as Mn1_tie} 1780 1820 0 0 0.2 0.2 {layer=4}

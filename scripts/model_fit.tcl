@@ -277,9 +277,12 @@ proc ::model::driver_instance {name inputs outputs} {
 }
 
 # The drivers' negative rail comes from the generator with nbias low, as in the specified mode.
+# The first Newton steps of the operating point, with the generator's isolated wells on their
+# initial junction voltages, stop Sparse's pivoting at some corners, so every deck with the
+# generator solves with KLU.
 proc ::model::generator {} {
     join [list "vnbias nbias 0 0" "xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc" \
-            "xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump"] \n
+            "xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump" ".option klu"] \n
 }
 
 proc ::model::driver {prefix level} {
