@@ -428,3 +428,25 @@ Load bench stopped at the ring's first edge
   1 GOhm, with the arms on rfmode=0 so that the operating point solves. Run: copies of the
   load deck with the interlocked driver and the sensed loop at every corner, one setting at
   a time.
+
+Overlap at ss_cold from the operating point at zero supply
+  Symptom: with the interlocked driver and the sensed loop's 64 pF reservoir, ``switching`` at
+  ss_cold found five intervals with two series gates on between 19.7 and 21.3 ns. Cause: the
+  bench solves its operating point with vdd at 0 V, where vneg has no DC path and comes out
+  near -2.5 V. Below vss the shifters' enable NMOS conducts with its gate at 0 V, the off
+  series gates float at 0.2 to 0.43 V, and the carrier lifts them over threshold until the tie
+  switch has brought vneg back, which took over 20 ns with the larger reservoir. Fix, in part:
+  with the reworked driver vneg recovered in about 7 ns and ``switching`` passed at every
+  corner; a defined DC state of vneg at zero supply in the whole-circuit benches is still to
+  come. Run: ``switching`` at ss_cold with probes on the shifters' nodes.
+
+Model bench of the interlocked driver at ss_cold
+  Symptom: the reworked interlocked driver (a ratioed sense stage and a 12 um hv PMOS that
+  pre-discharges each output to vss) met every row of ``switching``, ``sparam``,
+  ``driver_resistance`` and ``nbias_switching`` at the corners run, with 0.85 to 1.18 pC a
+  change, but ``model`` took 1172 s at ss_cold, over the 12 minutes a run may take, and
+  ``model_gate_levels`` at ff_cold printed a figure that sign-off did not read as mV. Cause:
+  the pre-discharge PMOS rests at about 0 V gate to source on an off output, and its leakage
+  with the arms' rfmode=1 devices shrinks the step of the settling deck. Not fixed: the
+  driver stays on its branch, and ``charge_per_change`` stays pending. Run: ``model`` at
+  every corner and a copy of the load deck with vneg held by a source.
