@@ -16,6 +16,10 @@ vnbias nbias 0 0
 xoscillator nbias vneg phase phase_b vdd 0 sp4t_bias_osc
 xpump phase phase_b nbias vneg vdd 0 sp4t_bias_pump
 
+* The first Newton steps of the operating point, with the generator's isolated wells on their
+* initial junction voltages, stop Sparse's pivoting at some corners; KLU solves them.
+.option klu
+
 * driver inputs, selected<i> = 1 selects throw i
 .param selected1=0 selected2=0 selected3=0 selected4=0
 vser1 ser_b1 0 {vdd*(1-selected1)}

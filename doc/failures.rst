@@ -450,3 +450,12 @@ Model bench of the interlocked driver at ss_cold
   with the arms' rfmode=1 devices shrinks the step of the settling deck. Not fixed: the
   driver stays on its branch, and ``charge_per_change`` stays pending. Run: ``model`` at
   every corner and a copy of the load deck with vneg held by a source.
+
+Operating point of the core bench with the preamplified loop
+  Symptom: with the sensed loop and its preamplifier on main, ``core_sparam`` of the core's own
+  configuration failed its operating point at ss_cold and one more corner in the clean clone's
+  CI run, although ``sparam`` passed at every corner. Cause: the deck instantiates the driver
+  and the generator itself rather than through ``sparam_drive.inc``, so it missed the KLU
+  option that the loop's other decks took. Fix: ``.option klu`` in ``core_sparam``, with which
+  all five corners solve. Run: ``signoff sim signoff/sp4t_core.toml core_sparam`` at every
+  corner on the CI clone.
