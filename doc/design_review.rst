@@ -278,14 +278,12 @@ what was done about each.
      - high
      - One change of throw put 2.1 pC into vneg at tt (1.6 pC from the driver alone), so the
        fastest sequence asked 131 uA of a pump that gave 86 uA at ss_cold.
-     - The load bench measures the drivers' charge through a 0 V source, and prints it as
-       ``charge_per_change_pc``: 1.52 pC at ss_hot with the first-cut driver on commit
-       d4cdfa6, where the other corners stop, the arms' gates left out because the solver
-       stops with them in the transient. A driver whose output
-       PMOS take their gates from the vss..vdd stages, with shifters for the NMOS gates alone,
-       reached about 1.0 pC at tt and 1.15 pC at ff_hot with the arms, but let two series
-       gates overlap at ss_cold, so it is not on main and the row stays pending
-       (``doc/failures.rst``).
+     - The load bench measures the drivers' charge through a 0 V source, with the arms' gates
+       in the load, and prints it as ``charge_per_change_pc``: 1.66 to 2.78 pC over the corners in the CI run of commit 6e66318 with the first-cut
+       driver on main. A driver whose output PMOS take their gates from the vss..vdd stages,
+       with shifters for the NMOS gates alone, reached 0.85 to 1.18 pC over the corners after
+       its rework, with ``switching`` met at every corner, but its ``model`` run took 1172 s at
+       ss_cold, so it is not on main and the row stays pending (``doc/failures.rst``).
      - ``nbias_load`` at every corner (row ``charge_per_change``, at most 1.0 pC, through a
        0 V source between the generator's vneg and the driver's vneg pin) and
        ``driver_resistance`` at every corner (row ``driver_output_resistance``)
@@ -293,24 +291,24 @@ what was done about each.
      - high
      - The skip loop overshot by the pump's current times the comparator's 17 ns over 11.4 pF,
        about 150 mV plus a 70 mV stroke, and power-up left vneg at -1.08 V at ff_cold.
-     - A skip loop with a clocked sense amplifier (8 um2 a device), a wake comparator, a
-       ring that starts only once the comparators are biased, 1 pF flying capacitors and a 64 pF
-       reservoir was built as a first cut. It held vneg from -0.552 to -0.624 V under the
-       fastest sequence at tt, but settled at -0.499 V at ss_cold, overshot by up to 23.1 mV,
-       and made the operating points of the ``sparam`` and ``model`` decks fail at three
-       corners with ``nbias`` low, so it is not on main and the rows stay pending
-       (``doc/failures.rst``).
-     - ``nbias_startup`` at every corner (row ``nbias_vneg``) and ``nbias_load``. The rows
-       for vneg after power-up and for the overshoot stand in the pending list until a loop
-       that meets them is on main
+     - A skip loop with a clocked sense amplifier behind a continuous preamplifier (8 um2 a
+       device), a wake comparator, a ring that starts only once the comparators are biased,
+       1 pF flying capacitors and a 64 pF reservoir. With ``nbias`` low the ring's supply sits
+       at vss and the pump's flying nodes and wells are tied to vneg. In the clean
+       clone's CI run of commit 6e66318 it settled at -0.542 to -0.671 V after ``nbias``
+       rises and -0.536 to -0.672 V after power-up, within 0.36 us, at every corner.
+     - ``nbias_startup`` at every corner (rows ``nbias_vneg``, ``nbias_vneg_powerup`` and
+       ``loop_overshoot``) and ``nbias_load``
    * - DR28
      - high
      - CI took 276 CPU-minutes, and ``nbias_startup``, ``nbias_load`` and the spur bench
        stopped with "timestep too small" at ff_hot or tt.
      - Each deck keeps the solver setting it needs with its reason: ``chgtol=1e-12`` in
-       ``nbias_switching`` and ``nbias_modes`` (ff_hot from 1378 to 297 s) and KLU in
-       ``nbias_load``. With the loop on main the start-up and load benches still stop with
-       "timestep too small" at some corners, as listed in ``signoff/pending``.
+       ``nbias_switching`` and ``nbias_modes`` (ff_hot from 1378 to 297 s), ``abstol=1e-11`` in
+       ``nbias_switching`` at its 20 ps step, ``reltol=1e-4`` in ``nbias_startup``, KLU in
+       the decks that carry the generator with ``nbias`` low, and in ``nbias_load`` steps of at
+       most 50 ps, the trapezoidal rule and 1 GOhm shunts. Every bench of the mode now runs
+       through at every corner.
      - The run time of ``.ci/run`` on a clean clone, by bench, in the README (row ``ci_time``
        of the pending list until both figures are met)
    * - DR29
@@ -324,7 +322,9 @@ what was done about each.
    * - DR30
      - medium
      - ``nbias_load`` left out the arms, whose gates carry a quarter of each change's charge.
-     - The schematic arms are in ``nbias_load`` with their RF ports on 50 ohm and no carrier.
+     - The schematic arms are in ``nbias_load`` with their RF ports on 50 ohm and no carrier,
+       on the kit's rfmode=0 card, because the RF gate and substrate networks made the
+       operating point singular. Their gates are in the transient and in the charge figure.
      - ``nbias_load`` at every corner
    * - DR31
      - medium
@@ -359,25 +359,26 @@ what was done about each.
      - At 1.08 V a 25 pF reservoir, a 1.0 pC step and the comparator's 10 mV of offset at
        3 sigma on vneg reach -0.49 V, and a MOS capacitor at vneg over the substrate is in
        depletion.
-     - Not built on main. The first cut of the loop (DR27) had a reservoir of 64 pF (the
-       MIM and 5,000 um2 of lv PMOS with the gate at vneg in an n-well at vss) and a sense pair
-       of 8 um2 a device, and held three mismatch samples at tt within -0.569 to -0.581 V.
-     - ``nbias_load`` and ``nbias_startup`` at every corner. The row of ``nbias_vneg`` over
-       the mismatch samples stands in the pending list until the loop is on main
+     - The loop (DR27) has a reservoir of 64 pF (the MIM and 5,000 um2 of lv PMOS with the
+       gate at vneg in an n-well at vss) and a preamplifier pair of 8 um2 a device. Five mismatch
+       samples at tt settled at -0.605 to -0.617 V in the CI run of commit 6e66318.
+     - ``nbias_load`` and ``nbias_startup`` at every corner, and ``nbias_startup`` over the
+       mismatch samples at tt (row ``nbias_vneg_mismatch``)
    * - DR35
      - high
      - A loop with 2 pF flying capacitors moves vneg by 34 mV a stroke at ff_cold.
-     - Not built on main. The first cut of the loop stroked 6 to 9 mV from 1 pF flying
-       capacitors into 64 pF, and its overshoot after the first change following 2 us of rest
-       read 10.2 to 23.1 mV over the corners.
-     - The overshoot row stands in the pending list until the loop is on main
+     - The loop strokes at most 7.1 mV from 1 pF flying capacitors into 64 pF. The overshoot after
+       the first change following a rest read 0 to 15.7 mV over the corners (ff_hot) in the
+       CI run of commit 6e66318.
+     - ``nbias_startup`` at every corner (row ``loop_overshoot``)
    * - DR36
      - high
      - A two-step pull-down cannot bring a change to 1.0 pC, and its first device conducts
        from vss into every output held at vneg.
-     - The interlocked driver was built as a first cut with the output PMOS gates from
-       the vss..vdd stages. It did not reach 1.0 pC at ff_hot (1.15 pC) and let two series
-       gates overlap at ss_cold, so it is not on main (``doc/failures.rst``).
+     - The interlocked driver was built with the output PMOS gates from the vss..vdd stages.
+       After its rework it reads 0.85 to 1.18 pC over the corners (vneg held by a source) and
+       meets ``switching`` everywhere, but it still misses 1.0 pC at ff_hot and ff_cold and its
+       ``model`` run took 1172 s at ss_cold, so it is not on main (``doc/failures.rst``).
      - ``nbias_load`` (row ``charge_per_change``)
    * - DR37
      - medium
@@ -386,8 +387,10 @@ what was done about each.
      - P1dB and stress sweeps search 1 dB steps around compression or the rating from a
        small-signal level, ``nbias_modes`` runs as two decks, the solver stall of
        ``nbias_switching`` is gone, and the spur bench and its second copy of the core are
-       gone: the spurs come from the load bench's record. The README gives each bench's
-       time from the clean clone's CI run.
+       gone: the spurs come from the load bench's record. ``switching`` and
+       ``nbias_switching`` step at 20 ps, the mode and function decks at 50 ps, and
+       ``function`` runs as two decks side by side. The README gives each bench's time from
+       the clean clone's CI run.
      - The run time of ``.ci/run`` on a clean clone, by bench, in the README
    * - DR38
      - medium

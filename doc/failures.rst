@@ -382,6 +382,9 @@ Operating points of the specified mode with the sensed loop
   the specified rows must hold, so the loop on main is the earlier one, and the sensed loop
   waits for operating points that solve at every corner. Run: ``make signoff`` on the working
   tree with the sensed loop, and ``model`` and ``sparam`` at every corner with each remedy.
+  Later fix: with ``nbias`` low the ring's supply sits at vss and the pump's flying nodes and
+  wells are tied to vneg, and the decks that carry the generator take KLU, with which
+  ``sparam``, ``model`` and ``iip3`` solve at every corner (commit f22d150).
 
 Kickback of the loop's sense amplifier
   Symptom: vneg settled at -0.499 V at ss_cold, above its window, and the overshoot after a
@@ -391,6 +394,9 @@ Kickback of the loop's sense amplifier
   waits for the tap. Not fixed: a preamplifier between the tap and the latch, a dummy that
   cancels the kick, or a tap of lower impedance are the next steps. Run: ``nbias_startup`` at
   every corner in ``make signoff`` on the working tree with the sensed loop.
+  Later fix: a continuous preamplifier between the tap and the latch, and the tap's speed-up
+  capacitor taken from the divider's top, which had left the tap off after power-up. vneg
+  settles at -0.542 to -0.671 V with at most 15.7 mV of overshoot (CI run of commit 6e66318).
 
 Step collapse of the switched-off series device
   Symptom: ``nbias_switching`` at ff_hot took 23 minutes on one thread, with the step falling
@@ -459,3 +465,11 @@ Operating point of the core bench with the preamplified loop
   option that the loop's other decks took. Fix: ``.option klu`` in ``core_sparam``, with which
   all five corners solve. Run: ``signoff sim signoff/sp4t_core.toml core_sparam`` at every
   corner on the CI clone.
+
+P1dB operating point with the preamplified loop
+  Symptom: in the clean clone's CI run of commit 6e66318 ``p1db_nbias_schematic`` gave no value
+  at ff_hot and ff_cold ("Transient op failed") with the sensed loop and its preamplifier on
+  main; tt, ss_cold and ss_hot read as before (15.1, 14.3 and 12.9 dBm). The row is out of
+  reach and stays open, so the run passed, but the two corners are unmeasured. Cause: not
+  traced; the deck takes KLU through ``rf1_selected.inc`` with ``nbias`` high. Not fixed. Run:
+  the CI run of commit 6e66318.

@@ -271,106 +271,22 @@ Start-up, regulation and load
 -----------------------------
 
 ``nbias_startup`` ramps the supply in 0.5 ns with ``nbias`` high, drops ``nbias`` at 2 us and
-raises it again at 2.5 us, with the drivers and the generator (rf1 selected) and no core. It
-starts from rest with every node at 0 V, because the operating point at zero supply leaves vneg
-floating at about -5.7 V. ``nbias_idle`` is the ``idle`` bench with ``nbias`` high from power-up
-and the pump started at -vdd/2, with windows of 1.5 us that hold several bursts of the loop.
-``nbias_load`` changes the throw each 16 ns for 2 us at the drivers' inputs, in the sequencer's
-order, from the settled pump. Figures from ``signoff sim signoff/waspfourthrow.toml BENCH
---corner CORNER``, with the decks of commit dbfc03d:
+raises it again at 2.5 us, with the drivers and the generator (rf1 selected) and no core, and
+changes the throw once after a rest to show the loop's step and overshoot. ``nbias_idle`` is the
+``idle`` bench with ``nbias`` high from power-up and the pump started at -vdd/2. ``nbias_load``
+changes the throw each 16 ns for 2 us at the drivers' inputs, in the sequencer's order, from the
+settled pump, with the schematic arms on the drivers' outputs (RF ports on 50 ohm, no carrier).
 
-.. list-table::
-   :header-rows: 1
+The loop is a skip loop. A ring that starts only once the comparators are biased clocks a sense
+latch, which decides at each cycle whether the pump strokes. The latch reads the divider's tap
+through a continuous preamplifier (an 8 um2 pair with rhigh loads, gain 3 to 4), so its kickback
+lands on the preamplifier's outputs and not on the tap, and a wake comparator on the same outputs
+starts the ring. The pump has 1 pF flying capacitors and a 64 pF reservoir (the MIM and five
+250 by 4 um lv PMOS with their gates at vneg), so a stroke moves vneg by at most 7.1 mV. With
+``nbias`` low the ring's supply sits at vss and the pump's flying nodes and wells are tied to
+vneg, which gives the generator a single state in the specified mode.
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - Limit
-   * - vneg within 10% of final after ``nbias`` rises (us)
-     - 0.065
-     - 0.091
-     - 0.059
-     - 0.046
-     - at most 5
-   * - vneg within 10% of final after power-up (us)
-     - 0.054
-     - 0.076
-     - 0.094
-     - 0.175
-     - at most 5
-   * - vneg settled after ``nbias`` rises (V)
-     - -0.668
-     - -0.599
-     - -0.582
-     - -0.746
-     - -0.7 to -0.5
-   * - vneg settled after power-up (V)
-     - -0.609
-     - -0.546
-     - -0.621
-     - -0.943
-     -
-   * - ripple of the loop at rest (mV)
-     - 28.0
-     - 106.4
-     - 21.1
-     - 38.5
-     -
-   * - oscillator's first edge after ``nbias`` rises (ns)
-     - 26.5
-     - 41.2
-     - 34.1
-     - 20.1
-     -
-   * - vneg under one change each 16 ns, highest and lowest (V)
-     - not measured
-     - -0.409 and -0.663
-     - not run
-     - not run
-     - at most -0.5, at least -0.7
-
-At ff_hot the start-up run stops with "timestep too small" on a junction of an isolated well
-when ``nbias`` rises again, and so does ``nbias_load`` at tt, so those figures are missing.
-With the clock stopped at tt the mode draws 3.3 uA with ``en`` high and 5.6 uA with it low,
-against 20 uA: the divider's 1 uA, the comparator's bias and the pump's bursts for leakage.
-
-The loop does not hold its window. Each half period of the pump steps vneg by about 70 mV near
--0.6 V, and the comparator answers in 17 ns, so one or two steps land after the tap has crossed
-vss and vneg settles 40 to 90 mV below -vdd/2. Each change of throw pushes about 2 pC into vneg
-through the hv drivers, five times the plan's 0.4 pC, which lifts vneg by about 0.12 V, and the
-oscillator waits about 25 ns before it answers. Without the core in the load, a reservoir of
-34 pF gave -0.529 to -0.705 V at tt and -0.478 to -0.760 V at ss_cold, and 22.7 pF with 4 pF
-flying capacitors -0.510 to -0.739 V at tt (scratch copies of ``nbias_load``), so a larger
-reservoir alone does not close the window. A smaller pump step with a faster comparator, and
-drivers that take less charge per change, are the next steps.
-
-``nbias_load`` now measures the charge that the drivers put into vneg through a 0 V source
-between the generator's vneg and the drivers' rail, integrated over each 16 ns slot, and prints
-the worst slot as ``charge_per_change_pc``. The arms sit on the drivers' outputs through 1 TOhm
-links in the transient, each gate held at ground through 1 ohm, and through 1 mOhm links in the
-AC analysis that gives the spur transfer. With the arms' gates in the transient the solver
-stopped at tt under every setting we tried, so their 0.5 pC is left out of the figure. KLU finds
-the operating point that the default solver misses. On commit d4cdfa6 (``signoff sim
-signoff/waspfourthrow.toml nbias_load`` at every corner) only ss_hot ran through: vneg from
--0.408 to -0.673 V and 1.52 pC a change. tt, ss_cold, ff_hot and ff_cold stop with "timestep
-too small" on an isolated well of the drivers or the pump between 0.5 and 1.0 us.
-
-We built two first cuts beside this, each in its own commit, and kept neither on main.
-
-A driver in which each output PMOS takes its gate from a vss..vdd NAND stage, with shifters
-that drive only the 20 um output NMOS, brought a change to about 1.0 pC at tt and 1.15 pC at
-ff_hot with the schematic arms (a copy of the load deck with vneg held by a source) and kept
-442 ohm at ss_cold. It let two series gates overlap at ss_cold in ``switching`` (five
-intervals), and its delay rose from 1.48 to 3.65 ns at ss_cold (commit 0fd9df1).
-
-A sensed loop (commit f4db940) has a sense amplifier with an 8 um2 input pair, clocked by the
-ring, that decides each stroke, a wake comparator that starts the ring, a ready capacitor that
-holds the ring until the comparators are biased, 1 pF flying capacitors and a 64 pF reservoir
-(the MIM and five 250 by 4 um lv PMOS with their gates at vneg in an n-well at vss). A stroke
-moves vneg by 6 to 9 mV. ``make signoff`` on the working tree with this loop and the first-cut
-driver gave:
+Figures from the clean clone's CI run of commit 6e66318 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -382,84 +298,102 @@ driver gave:
      - ff_hot
      - ff_cold
      - Limit
+   * - vneg within 10% of final after ``nbias`` rises (us)
+     - 0.24
+     - 0.35
+     - 0.33
+     - 0.19
+     - 0.18
+     - at most 5
+   * - vneg within 10% of final after power-up (us)
+     - 0.26
+     - 0.36
+     - 0.36
+     - 0.21
+     - 0.19
+     - at most 5
    * - vneg settled after ``nbias`` rises (V)
-     - -0.569
-     - -0.499
-     - -0.503
-     - -0.662
-     - -0.639
+     - -0.607
+     - -0.556
+     - -0.542
+     - -0.654
+     - -0.671
      - -0.7 to -0.5
-   * - vneg after power-up (V)
-     - -0.578
-     - -0.510
-     - -0.513
-     - -0.670
-     - -0.658
+   * - vneg settled after power-up (V)
+     - -0.608
+     - -0.545
+     - -0.536
+     - -0.661
+     - -0.672
      - -0.7 to -0.5
-   * - overshoot after a change that follows a rest (mV)
-     - 22.5
-     - 20.7
-     - 23.1
-     - 10.2
-     - 20.1
-     - at most 20
    * - step of one change of throw (mV)
-     - 22.9
+     - 23.4
      - 19.7
-     - 21.1
+     - 20.7
+     - 31.2
+     - 27.8
      -
-     - 26.2
-     -
-   * - vneg under one change each 16 ns (V)
-     - -0.552 to -0.624
-     - stops
-     - -0.472 to -0.539
-     - -0.576 to -0.696
-     - stops
-     - -0.7 to -0.5
+   * - overshoot after a change that follows a rest (mV)
+     - 0.0
+     - 0.0
+     - 2.0
+     - 15.7
+     - 5.0
+     - at most 20
+   * - vneg under one change each 16 ns, highest and lowest (V)
+     - -0.533 and -0.604
+     - -0.466 and -0.538
+     - -0.404 and -0.537
+     - -0.570 and -0.666
+     - -0.596 and -0.677
+     - at most -0.5, at least -0.7
+   * - charge into vneg per change, arms included (pC)
+     - 2.16
+     - 1.66
+     - 1.68
+     - 2.78
+     - 2.68
+     - at most 1.0
    * - largest pump tone at a port (dBm)
-     - -91.9
-     - stops
-     - -93.3
-     - -89.5
-     - stops
+     - -90.3
+     - -91.2
+     - -90.9
+     - -88.0
+     - -87.0
      - at most -80
 
-Three mismatch samples at tt settled at -0.569, -0.570 and -0.581 V, and the mode drew
-13.6 uA with the clock stopped at tt. The loop holds the window far better than the one on main,
-but the sense amplifier's kickback on the divider's tap (about 50 mV a cycle, recovering over
-about 0.6 us) leaves vneg 20 to 40 mV above -vdd/2 at the slow corners. Its larger generator
-also made the operating points of ``sparam`` and ``model`` fail with ``nbias`` low at three
-corners, which no specified row may do.
+Five mismatch samples at tt settled between -0.617 and -0.605 V. With the clock stopped at tt
+the mode draws 8.6 uA against 20 uA.
 
-The window's sum for that loop, at each supply end, from the table and the pair's mismatch:
+The window has 40 mV of room at each supply end. At 1.08 V vneg settles at -0.542 to -0.556 V,
+and a change of throw lifts it by about 20 mV before the loop answers. At 1.32 V it settles at
+-0.654 to -0.671 V, and the largest overshoot after a rest is 15.7 mV. Strokes move vneg
+down by at most 7.1 mV. The preamplifier's offset at 3 sigma is about 5 mV on vneg (estimated
+from the pair, the mismatch samples above cover it), and the divider's tolerance about 2 mV
+(estimated, not run).
 
-.. list-table::
-   :header-rows: 1
+The loop holds the window at rest and after single changes at every corner. Under one change
+each 16 ns it does not at the slow corners: each change puts 1.66 to 2.78 pC into vneg through
+the drivers (the arms' gates included), more than the pump returns in 16 ns, so vneg rises to
+-0.404 V at ss_hot. ``charge_per_change`` and ``nbias_load_high`` stay pending until a driver that
+spends less charge is on main.
 
-   * - Term
-     - 1.08 V, room above -0.54 V
-     - 1.32 V, room below -0.66 V
-   * - change step or overshoot
-     - 19.7 mV (ss_cold)
-     - 20.1 mV (ff_cold)
-   * - stroke
-     - 0 (strokes move vneg down)
-     - 9 mV
-   * - comparator offset at 3 sigma, on vneg
-     - about 5 mV (estimated from the pair)
-     - about 5 mV
-   * - divider tolerance
-     - about 2 mV (estimated, not run)
-     - about 2 mV
-   * - settling error of the loop
-     - 41 mV (ss_cold)
-     - 0 (it settles above -0.66 V)
-   * - sum, against 40 mV
-     - about 68 mV
-     - about 36 mV
+``nbias_load`` measures the drivers' charge through a 0 V source between the generator's vneg
+and the drivers' rail, integrated over each 16 ns slot, and prints the worst slot as
+``charge_per_change_pc``. The arms are on the kit's rfmode=0 card, without the RF gate
+resistance and substrate network, whose internal nodes made the operating point singular. The
+deck steps at most 50 ps with the trapezoidal rule and 1 GOhm shunts: with longer steps or gear
+it stopped with "timestep too small" where the ring's first edge after a rest fell inside one
+step (Design failures, "Load bench stopped at the ring's first edge"). The spur figure takes the
+ripple of the same record times the AC transfer from the drivers' rail to each port.
 
-The low supply end does not fit, and the settling error from the kickback is the term to remove.
+A driver in which each output PMOS takes its gate from a vss..vdd NAND stage, with shifters that
+drive only the output NMOS, was reworked beside this with a ratioed sense stage and a 12 um hv
+PMOS that pre-discharges each output to vss. On a copy of the load deck with vneg held by a
+source it reads 1.00 pC at tt, 0.85 at ss_cold and ss_hot and 1.18 at ff_hot and ff_cold, with
+``switching``, ``sparam`` and ``driver_resistance`` met at every corner and a delay of 1.89 ns at
+ss_cold. Its ``model`` run took 1172 s at ss_cold, over the 12 minutes a run may take, so it is
+not on main (commit be9bf48 on its own branch).
 
 Settling and mode changes
 -------------------------

@@ -109,19 +109,21 @@ Rows not met stand in `signoff/pending` with their figures and attempts.
 | input P1dB at 5 GHz, extracted core, tt | at least 14 dBm | 14.3 dBm | yes |
 | rated input power at 5 GHz | at least 13 dBm | 12.2 dBm, ss_hot | no, out of reach |
 | rated input power with `nbias` low | (printed) | 13.2 dBm, ss_cold | |
-| vneg within 10% after `nbias` rises, after power-up | at most 5 us | 0.091 us and 0.175 us; ff_hot not measured | no |
-| vneg settled | -0.7 to -0.5 V | -0.746 V, ff_cold | no |
-| supply current, clock stopped, tt | at most 20 uA | 5.6 uA | yes |
+| vneg within 10% after `nbias` rises, after power-up | at most 5 us | 0.35 us and 0.36 us, ss_cold | yes |
+| vneg settled after `nbias` rises, after power-up | -0.7 to -0.5 V | -0.542 to -0.671 V, -0.536 to -0.672 V | yes |
+| vneg settled, five mismatch samples at tt | -0.7 to -0.5 V | -0.605 to -0.617 V | yes |
+| overshoot after a change that follows a rest | at most 20 mV | 15.7 mV, ff_hot | yes |
+| supply current, clock stopped, tt | at most 20 uA | 8.6 uA | yes |
 | select and enable settling | at most 25 ns | 18.8 ns, ss_cold | yes |
 | wrong routes in `nbias_switching` and `nbias_modes` | 0 | 0 | yes |
-| vneg under one change each 16 ns | -0.7 to -0.5 V | -0.408 V at ss_hot; the other corners stop | no |
-| charge into vneg per change of throw, drivers alone | at most 1.0 pC | 1.52 pC at ss_hot; the other corners stop | no |
-| pump's tones at the RF ports | at most -80 dBm | -80.9 dBm at ss_hot; the other corners stop | no |
+| vneg under one change each 16 ns | -0.7 to -0.5 V | -0.404 V at ss_hot (ss_cold -0.466); lowest -0.677 V, ff_cold | no |
+| charge into vneg per change of throw, arms included | at most 1.0 pC | 2.78 pC, ff_hot | no |
+| pump's tones at the RF ports | at most -80 dBm | -87.0 dBm, ff_cold | yes |
 
 The power that may be applied, the lower of P1dB and rated power, rises from 9.2 dBm (ff_hot,
-where compression binds) to 12.2 dBm (ss_hot, where the devices bind). The load and spur rows
-are from `nbias_load` on commit d4cdfa6. A sensed loop and an interlocked driver were built as
-first cuts and kept off main; their figures are in `doc/negative_bias.rst`.
+where compression binds) to 12.2 dBm (ss_hot, where the devices bind). The mode's
+figures are from the clean clone's CI run of commit 6e66318. The interlocked driver, which
+spends less charge per change, is kept off main; its figures are in `doc/negative_bias.rst`.
 
 The datasheet is `doc/datasheet.rst`. What changed from the thesis's triple-well devices, and
 what it costs in P1dB, is in `doc/bulk_bodies.rst`.
@@ -254,37 +256,41 @@ from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed i
 
 ## Bench run times
 
-Wall time of one run of each bench in the CI run of a clean clone of commit d4318bf with an
+Wall time of one run of each bench in the CI run of a clean clone of commit 6e66318 with an
 empty HOME, with up to eight runs in parallel on eight cores and one ngspice thread a run. The
-whole of `.ci/run` took 28.9 minutes and 175 CPU-minutes (user and system time of the run and
-its children), exit 0 with `SIGNOFF OPEN`. That is within the 30 minutes aimed at on eight
-cores and over the 150 CPU-minutes that a machine of two cores needs for CI's 120 minutes, and
-`function` took 14.1 minutes, over the 12 minutes a run. Both stand open in `signoff/pending`.
-The times are read from the run folders, so runs that shared the cores read slower than alone
-(`switching` took 211 to 245 s in the run of commit b3745cb).
+whole of `.ci/run` took 27.6 minutes and 169 CPU-minutes (user and system time of the run and
+its children), exit 0 with `SIGNOFF OPEN`. That is within the 30 minutes aimed at on eight cores
+and no run took over 12 minutes, but it is over the 150 CPU-minutes that a machine of two cores
+needs for CI's 120 minutes, so `ci_time` stands open in `signoff/pending`. The times are read
+from the run folders, so runs that shared the cores read slower than alone.
 
 | bench | one run | runs in CI | CPU-minutes |
 |---|---|---|---|
-| sparam | 5 to 7 s | 5 corners, and more for the planted driver fault | 0.5 |
-| p1db_schematic | 45 to 88 s | 5 corners | 5.2 |
-| p1db | 47 s | tt | 0.8 |
-| iip3 | 44 to 62 s | 5 corners | 4.7 |
-| switching | 308 to 332 s | 5 corners and 5 mismatch samples | 52.9 |
-| function, routed sequencer | 846 s | tt | 14.1 |
-| idle | 43 s | tt | 0.7 |
-| model | 51 to 182 s | 5 corners, and again for the planted driver fault | 7.9 |
-| logic | 3 s | once, and once more for the planted logic fault | 0.1 |
-| bias_osc, bias_pump, driver_resistance | 28 to 33 s, 14 to 16 s, 17 to 24 s | 5 corners each | 5.4 |
-| p1db_nbias_schematic | 63 to 112 s | 5 corners | 6.9 |
-| p1db_nbias | 49 s | tt | 0.8 |
-| stress | 112 to 148 s | 5 corners | 10.8 |
-| nbias_startup | 16 to 22 s | 5 corners | 1.5 |
-| nbias_idle | 111 s | tt | 1.8 |
-| nbias_load, with the spur record | 26 to 123 s (four corners stop early) | 5 corners | 4.8 |
-| nbias_switching | 313 to 374 s | 5 corners | 28.2 |
-| nbias_modes | 285 and 297 s | tt and ss_cold | 9.7 |
-| nbias_modes_low | 158 and 189 s | tt and ss_cold | 5.8 |
-| builds, flow, tcltest, layout and the planted faults | the rest of the run | once | about 12 |
+| sparam | 5 to 6 s | 5 corners, and more for the planted driver fault | 0.5 |
+| p1db_schematic | 29 to 69 s | 5 corners | 3.9 |
+| p1db | 34 s | tt | 0.6 |
+| iip3 | 45 to 48 s | 5 corners | 3.8 |
+| switching | 158 to 299 s | 5 corners and 5 mismatch samples | 31.7 |
+| function and function_continued, routed sequencer | 308 s and 274 s | tt | 9.7 |
+| idle | 37 s | tt | 0.6 |
+| model | 45 to 51 s | 5 corners, and again for the planted driver fault | 4.0 |
+| logic | 2 s | once, and once more for the planted logic fault | 0.1 |
+| bias_osc, bias_pump, driver_resistance | 44 to 61 s, 22 to 29 s, 15 to 21 s | 5 corners each | 7.8 |
+| p1db_nbias_schematic | 85 to 121 s | 5 corners | 8.8 |
+| p1db_nbias | 78 s | tt | 1.3 |
+| stress | 115 to 144 s | 5 corners | 10.5 |
+| nbias_startup | 153 to 198 s | 5 corners and 5 mismatch samples | 29.9 |
+| nbias_idle | 216 s | tt | 3.6 |
+| nbias_load, with the spur record | 213 to 254 s | 5 corners | 19.3 |
+| nbias_switching | 154 to 184 s | 5 corners | 14.6 |
+| nbias_modes | 142 and 167 s | tt and ss_cold | 5.2 |
+| nbias_modes_low | 102 and 108 s | tt and ss_cold | 3.5 |
+| builds, flow, tcltest, layout and the planted faults | the rest of the run | once | about 10 |
+
+`switching` and `nbias_switching` step at 20 ps, 20 points of the 2.5 GHz carrier, and the
+`function` and mode decks at 50 ps, 20 points of their 1 GHz carrier. `function` runs its
+sequence in two decks side by side, the second from a power-up into rf2, each checked for wrong
+routes at tt.
 
 `switching` runs at a 2.5 GHz carrier with a 10 ps step, where it ran at 10 GHz with a 2.5 ps
 step before. At ss_cold and tt its settling came out within one carrier period (0.4 ns) of the
