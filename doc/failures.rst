@@ -473,3 +473,18 @@ P1dB operating point with the preamplified loop
   reach and stays open, so the run passed, but the two corners are unmeasured. Cause: not
   traced; the deck takes KLU through ``rf1_selected.inc`` with ``nbias`` high. Not fixed. Run:
   the CI run of commit 6e66318.
+
+Stall of the mode's switching bench at a 20 ps step
+  Symptom: with the step raised from 10 to 20 ps to save CI time, ``nbias_switching`` at
+  ss_cold stopped at a clock edge (130 ns) with "timestep too small" on the bench supply's
+  current. ``itl4=40`` and ``rshunt=1e12`` did not help. Fix: ``.option abstol=1e-11`` in the
+  deck (``trtol=1`` and ``gmin=1e-11`` also carried it, ``trtol=1`` at 275 s against 180 s).
+  We could not show that it cures a cause rather than moving the trajectory, but the run is
+  clean at every corner. Run: ``nbias_switching`` at ss_cold, one setting at a time.
+
+Low-voltage sense device of the interlocked driver
+  Symptom: a variant of the interlocked driver with an lv sense NMOS under an hv cascode and
+  12 to 14 um output NMOS reached 0.98 pC a change and 1.5 to 1.9 ns, but the output gave 777 ohm
+  at ss_hot against 500, and the lv sense device's gate-drain voltage reached 1.59 V at ff_hot
+  against the card's 1.6 V. Fix: not taken; the branch keeps the hv sense stage. Run:
+  ``driver_resistance`` at ss_hot and ``stress`` at ff_hot on the driver's branch.
