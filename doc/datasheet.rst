@@ -314,7 +314,7 @@ Negative-bias mode
 ------------------
 
 With ``nbias`` high, the chip makes a rail of -vdd/2 (vneg) with its own oscillator, charge
-pump and 11.4 pF reservoir, and the gate drivers pull the off gates down to it. The oscillator
+pump and 64 pF reservoir, and the gate drivers pull the off gates down to it. The oscillator
 runs from its own ring, never from ``clk``, and only while vneg lies above its target. With
 ``nbias`` low, vneg is tied to ``vss`` and every figure above holds. ``doc/negative_bias.rst``
 describes the blocks and gives every figure with its run.
@@ -334,18 +334,18 @@ describes the blocks and gives every figure with its run.
      - ss_hot
      - 12.2 dBm
      - 12.8 dBm at tt
-   * - vneg, settled
+   * - vneg, settled, after power-up or after ``nbias`` rises
      - ff_cold
-     - -0.746 V
-     - -0.668 V at tt
+     - -0.672 V
+     - -0.608 V at tt, -0.536 V at ss_hot, within -0.7 to -0.5 V
    * - vneg within 10% of final after ``nbias`` rises
-     - tt
-     - 0.065 us
-     - not measured at ff_hot
+     - ss_cold
+     - 0.35 us
+     - 0.24 us at tt, 0.36 us after power-up at ss_cold and ss_hot
    * - supply current, clock stopped, tt
-     - ``en`` low
-     - 5.6 uA
-     - 3.3 uA with ``en`` high
+     - ``en`` high
+     - 8.6 uA
+     - 7.9 uA with ``en`` low
 
 Absolute maximum ratings
 ------------------------

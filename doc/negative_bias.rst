@@ -26,6 +26,14 @@ review), and the power that a user may apply is the lower of the two.
 Blocks
 ------
 
+The text and the table of this section describe the oscillator and the pump as first built
+(commits 352a65e and 55c21b8), and the driver, which is unchanged on main. The loop on main has a
+ring of L = 1.0 um stages that clocks a sense latch behind a preamplifier, 1 pF flying
+capacitors and a 64 pF reservoir, and is described under "Start-up, regulation and load" below.
+On main ``bias_osc`` gives 115.2 MHz at ss_hot and ``bias_pump``, clocked at 8.6 ns, 94.7 uA at
+ss_cold (``signoff sim signoff/waspfourthrow.toml BENCH --corner CORNER`` on commit ec353cb,
+whose cells and benches are those of 6e66318, schematic).
+
 ``sp4t_bias_osc`` holds the loop. An rhigh divider of three equal units (about 610 kOhm each)
 runs from vdd to vneg through an hv PMOS switch that opens while ``nbias`` is low, and its tap
 sits one third of the way up from vneg, so the tap crosses vss when vneg = -vdd/2. A comparator
@@ -363,7 +371,9 @@ Figures from the clean clone's CI run of commit 6e66318 (schematic):
      - at most -80
 
 Five mismatch samples at tt settled between -0.617 and -0.605 V. With the clock stopped at tt
-the mode draws 8.6 uA against 20 uA.
+the mode draws 8.6 uA with ``en`` high, against 20 uA. With ``en`` low it draws 7.9 uA, from
+``signoff sim signoff/waspfourthrow.toml nbias_idle --corner tt`` on commit ec353cb, which read
+the same 8.6 uA with ``en`` high.
 
 The window has 40 mV of room at each supply end. At 1.08 V vneg settles at -0.542 to -0.556 V,
 and a change of throw lifts it by about 20 mV before the loop answers. At 1.32 V it settles at

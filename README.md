@@ -102,8 +102,8 @@ Rows not met stand in `signoff/pending` with their figures and attempts.
 
 | figure | limit | result | met |
 |---|---|---|---|
-| bias oscillator, free-running | at least 40 MHz | 63.8 MHz, ss_hot | yes |
-| pump into -0.5 V at 40 MHz | at least 40 uA | 85.9 uA, ss_cold | yes |
+| bias oscillator, free-running | at least 40 MHz | 115.2 MHz, ss_hot | yes |
+| pump into -0.5 V, clocked at 8.6 ns | at least 40 uA | 94.7 uA, ss_cold | yes |
 | driver output resistance, `nbias` low | at most 500 ohm | 413 ohm, ss_hot | yes |
 | input P1dB at 5 GHz, schematic arms | at least 14 dBm | 12.9 dBm, ss_hot | no, out of reach |
 | input P1dB at 5 GHz, extracted core, tt | at least 14 dBm | 14.3 dBm | yes |
@@ -122,7 +122,9 @@ Rows not met stand in `signoff/pending` with their figures and attempts.
 
 The power that may be applied, the lower of P1dB and rated power, rises from 9.2 dBm (ff_hot,
 where compression binds) to 12.2 dBm (ss_hot, where the devices bind). The mode's
-figures are from the clean clone's CI run of commit 6e66318. The interlocked driver, which
+figures are from the clean clone's CI run of commit 6e66318, except the oscillator's and the
+pump's, whose output of that run was not kept: they are from a later run on the same cells and
+benches, named in `doc/negative_bias.rst`. The interlocked driver, which
 spends less charge per change, is kept off main; its figures are in `doc/negative_bias.rst`.
 
 The datasheet is `doc/datasheet.rst`. What changed from the thesis's triple-well devices, and
@@ -205,8 +207,8 @@ pads whose grounds meet the chip ground without a shared path.
 | `sp4t_core` | `cells/sp4t_core.spice`, `layout/sp4t_core.tcl` | the four arms at `com`, with its 20 kOhm bias resistor, drawn in Magic and extracted |
 | `sp4t_lmatch` | `cells/sp4t_lmatch.spice` | series matching inductor, L = 0.4 nH with Q = 12 at 10 GHz (2.09 ohm in series), outside the core |
 | `sp4t_driver` | `cells/sp4t_driver.sch` (xschem) | eight level shifters from vss..vdd to vneg..vdd and twelve inverters from vdd to vneg, one per gate, all on sg13_hv with their NMOS in isolated p-wells |
-| `sp4t_bias_osc` | `cells/sp4t_bias_osc.sch` (xschem) | ring oscillator of 64 MHz or more, run only while `nbias` is high and a comparator finds the tap of an rhigh divider from vdd to vneg above vss |
-| `sp4t_bias_pump` | `cells/sp4t_bias_pump.sch` (xschem) | cross-coupled negative charge pump with 2 pF flying capacitors, an 11.4 pF reservoir and the hv switch that ties vneg to vss while `nbias` is low |
+| `sp4t_bias_osc` | `cells/sp4t_bias_osc.sch` (xschem) | ring oscillator of 115 MHz or more, run only while `nbias` is high and a comparator finds the tap of an rhigh divider from vdd to vneg above vss |
+| `sp4t_bias_pump` | `cells/sp4t_bias_pump.sch` (xschem) | cross-coupled negative charge pump with 1 pF flying capacitors, a 64 pF reservoir and the hv switch that ties vneg to vss while `nbias` is low |
 | `sp4t_sequencer` | `rtl/sp4t_sequencer.sv` | synchronisers and break-before-make decode, synthesised to 45 SG13G2 cells (674 transistors) |
 | `sp4t_sequencer`, routed | `flow/config.mk`, `flow/sp4t_sequencer.sdc` | the same RTL through the stock OpenROAD flow, 67 cells after repair and clock tree in a 94.3 um square die, kept in `build/`; `make routed` converts its netlist to SPICE for the `function` bench |
 | `sp4t_arm` model | `model/sp4t_arm.va` (OpenVAF) | one arm as admittances that follow their gates, each gate an RC, parameters fitted at each corner by `scripts/model_fit.tcl` (`doc/model.rst`) |
